@@ -1,0 +1,63 @@
+tune: stopstart_qvco frequency at VTUNE = 0.1 and 1.1 V, from the whole macro
+* The macro wakes as in the wake bench (bench-timed control edges through bench CMOS drivers, 50 uA
+* reference, mixer gate loads) once for each tuning voltage; the frequency is read from the
+* differential I buffer output over 10 cycles after 50 ns (27 ns after CORE_EN). The tuning range
+* rows ask for the lowest and the highest frequency over 0.1 to 1.1 V; the curve rises
+* monotonically (VTUNE up, less inversion, less C), so they are the two ends. The 4 ps step reads
+* the frequency about 0.15% low (a 2 ps step moved it by that much in the cores bench).
+.include ../ip/qvco.sp
+.include mixer_load.sp
+.param tclk=25n tc0=5n ten=2n vtune_v=0.6 iref_a=50u
+.param t_en={tc0+ten} t_e1={tc0+tclk}
+.subckt bdrv A Y VDD VSS
+XP1 M A VDD VDD sg13_lv_pmos w=2u l=0.13u
+XN1 M A VSS VSS sg13_lv_nmos w=1u l=0.13u
+XP2 Y M VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
+XN2 Y M VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+.ends bdrv
+VSUP vsup 0 {vdd}
+RSUP vsup vdd 0.5
+CDEC vdd 0 200p
+VBEN vben 0 {vdd}
+VENA ena 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd})
+VFST fst 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd} {t_e1} {vdd} {t_e1+100p} 0)
+VCEN cen 0 pwl(0 0 {t_e1} 0 {t_e1+100p} {vdd})
+XD1 ena bias_en vben 0 bdrv
+XD2 fst fast vben 0 bdrv
+XD3 cen core_en vben 0 bdrv
+IREF vben iref pwl(0 0 {t_en} 0 {t_en+1n} {iref_a})
+RREF vben iref 10meg
+VTUN vtu 0 {vtune_v}
+RTUN vtu vtune 1k
+XQ vdd 0 iref vtune bias_en fast core_en ip in qp qn trip qvco
+XLIP ip vben 0 mixer_load
+XLIN in vben 0 mixer_load
+XLQP qp vben 0 mixer_load
+XLQN qn vben 0 mixer_load
+.option method=gear reltol=1e-4
+.save v(ip) v(in)
+.tran 4p 62n
+.control
+set num_threads=1
+* one wake per tuning voltage; each frequency is kept in a shell variable across the runs
+foreach vt 0.1 1.1
+  alterparam vtune_v=$vt
+  reset
+  run
+  let vd = v(ip)-v(in)
+  meas tran ta when vd=0 rise=1 td=50n
+  meas tran tb when vd=0 rise=11 td=50n
+  let fr = 10/(tb-ta)/1e9
+  set f_$vt = "$&fr"
+  destroy all
+end
+let f01 = $f_0.1
+let f11 = $f_1.1
+let f_min_ghz = (f01 lt f11)*f01 + (f01 ge f11)*f11
+let f_max_ghz = (f01 gt f11)*f01 + (f01 le f11)*f11
+echo "f_vt01_ghz = $&f01"
+echo "f_vt11_ghz = $&f11"
+echo "f_min_ghz = $&f_min_ghz"
+echo "f_max_ghz = $&f_max_ghz"
+.endc
+.end

@@ -1,0 +1,173 @@
+* qvco_bias: bias block of the power-gated quadrature LO (stopstart_qvco).
+* A 50 uA reference into a unit NMOS diode (VGT) is copied by NMOS->PMOS mirrors into output
+* diodes at the unit's current density (unit: sg13_lv_nmos w=2u l=0.5u at 50 uA):
+*   VFT     tail reference: unit diode over 1/36 of the tail's series switch (same drop);
+*           NB_TAIL_I/Q = VFT through R_f (50 kohm) into C_f (~6 pF MOS each): pole ~0.5 MHz
+*   NB_BUF  buffer/detector sink reference: bare unit diode (+3 pF MOS); NB_DET = NB_BUF
+*           through 10 kohm
+*   VB_VAR  PMOS flipped voltage follower from A = I*R (level-shifted by an NMOS follower and
+*           back): ~0.9 V, not following VDD, ~10-20 ohm out, so the cores' ~20 pF varactor-bias
+*           network (0.43 mA at 20 ns) charges without moving it much
+* Wake-up (R2, R9): during the drive phase D an 8-unit FAST line (GPF, from VGT) feeds wide
+* diodes at the unit's density: 24 units on each NB_TAIL (~1 ns recovery from the CORE_EN kick)
+* and 12 on NB_BUF; they charge the nets and hold them stiff. D starts with FAST and ends ~3.5 ns
+* after FAST falls (the falling edge delayed in the block's own chain: a 12 uA copy of the
+* reference charging ~50 fF to the inverter threshold), so the 0.1-0.3 pC that the CORE_EN edge
+* pulls through R_b is restored before the drive lets go. The wide diodes hang on their nets
+* permanently and are switched at the rails only (a mid-rail switch at 0.6 V is off at
+* slow_cold): at the release the diodes' source switches (DA) open and the FAST line is pulled
+* to VDD (DP) on the same inverter stage, so copy and diode stop together. M1F's gate TG opens on
+* the same edge and its drain switch one stage later, so little of the release reaches VGT; the
+* VB_VAR mirrors take VGT through a 2 ns RC as well. A shared head switch (FAST) and an equal-drop
+* steady head (SS) keep the FAST line and the steady line VP at the same VSD.
+* Power-down (BIAS_EN = 0): IREF path open, PMOS lines at VDD, outputs at VSS; every NMOS mirror
+* whose drain goes to VDD is stacked with an off switch (long-L NMOS leaks 13 nA/um at fast_hot,
+* an l=0.13u one 1.9 nA/um), PMOS copies are stacked with their head switches, logic PMOS that
+* only act at wake-up are small with l=0.18u. Measured 169 nA at fast_hot (4 nA tt), 60 nA of it
+* the FAST copies' own off current through their head switch.
+*
+* Ports
+*   VDD       supply, 1.08 to 1.32 V
+*   VSS       ground
+*   IREF      in   50 uA reference current sunk from VDD (node ~0.6 V when on; open when off)
+*   BIAS_EN   in   logic 0/VDD: 1 = bias on
+*   FAST      in   logic 0/VDD: 1 = pre-charge (from BIAS_EN rise to the CORE_EN edge)
+*   NB_TAIL_I out  tail gate bias, core I: unit diode + switch replica (0.578 V tt, 0.543 to
+*                  0.619 V over corners), filtered; 0 V off (load: 37 unit gates, 36 of them
+*                  behind ~300 ohm and 1 pF Cc)
+*   NB_TAIL_Q out  same, core Q (own filter)
+*   NB_BUF    out  buffer sink gate bias: unit NMOS diode at 50 uA (0.556 V tt); 0 V off
+*   NB_DET    out  detector source gate bias: NB_BUF through 10 kohm; 0 V off
+*   VB_VAR    out  varactor S/D/well bias 0.92 V tt (0.85 slow_cold, 1.00 fast_hot, 0.91 slow_hot);
+*                  drives ~20 pF behind 1 kohm; 0 V off
+* Active current from VDD: 0.42 mA tt (+50 uA IREF): steady lines 0.15 mA, VB_VAR driver 0.25 mA
+* (150 uA of it the follower's bias, set by its range at fast_hot); during D ~3.3 mA for < 30 ns.
+.subckt qvco_bias VDD VSS IREF BIAS_EN FAST NB_TAIL_I NB_TAIL_Q NB_BUF NB_DET VB_VAR
+
+* ---- logic: the block's own inverters (every digital input buffered locally); small widths:
+* each inverter leaks from its off device in power-down ----
+XI1P ENB BIAS_EN VDD VDD sg13_lv_pmos w=2u l=0.13u        ; ENB: pull-downs, IREF TG, static switches
+XI1N ENB BIAS_EN VSS VSS sg13_lv_nmos w=1u l=0.13u
+XI2P EN ENB VDD VDD sg13_lv_pmos w=2u l=0.18u             ; EN: ~20 um of switch gates; l=0.18u: off in power-down, leaks 1/3
+XI2N EN ENB VSS VSS sg13_lv_nmos w=2u l=0.13u
+XI3P FX FAST VDD VDD sg13_lv_pmos w=1u l=0.13u            ; first stage: small load on the FAST line
+XI3N FX FAST VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XI4P FF FX VDD VDD sg13_lv_pmos w=1u l=0.18u              ; FF = FAST buffered: resets the delay cap
+XI4N FF FX VSS VSS sg13_lv_nmos w=1u l=0.13u
+* drive-phase delay: DLY is held at VSS while FAST, and charged by ~12 uA (a quarter copy of VP)
+* when FAST falls: it crosses the inverter threshold (~VDD/2) ~3.5 ns later (tt). Current from IREF and
+* MIM cap: the delay follows neither the NMOS/PMOS corner nor much the supply.
+XDRN DLY FF VSS VSS sg13_lv_nmos w=1u l=0.13u             ; reset while FAST (beats XDPU while EN rises)
+XDCS DCS VP SS VDD sg13_lv_pmos w=1u l=0.3u              ; 1/4 unit copy: ~12 uA
+XDSW DLY FF DCS VDD sg13_lv_pmos w=1u l=0.13u             ; no current while FAST
+XCD DLY VSS cap_cmim w=5.8u l=5.8u                        ; C_d ~50 fF: 12 uA x 3.5 ns / 0.6 V (with the inverter gate)
+XDPU DLY EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u           ; power-down: DLY high = drive off
+XI5P X1 DLY VDD VDD sg13_lv_pmos w=1u l=0.18u             ; small: light load on the slow DLY ramp
+XI5N X1 DLY VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XI6P X2 X1 VDD VDD sg13_lv_pmos w=3u l=0.13u
+XI6N X2 X1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XI7P DA X2 VDD VDD sg13_lv_pmos w=3u l=0.18u              ; DA (drive on = 1): the diodes' source switches (~140 um NMOS gate);
+*                                                           ; the PMOS only acts at wake-up (small, long: power-down leakage)
+XI7N DA X2 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XI11P DP X2 VDD VDD sg13_lv_pmos w=2u l=0.18u             ; DP: same stage as DA, drives only the FAST-line pull-up, so the
+XI11N DP X2 VSS VSS sg13_lv_nmos w=3u l=0.13u             ; copies stop with the diodes (equal charge in and out of NB_*)
+XI8P DB DA VDD VDD sg13_lv_pmos w=2u l=0.13u              ; DB: drives DC
+XI8N DB DA VSS VSS sg13_lv_nmos w=1u l=0.13u
+XI9P DC DB VDD VDD sg13_lv_pmos w=1u l=0.18u              ; DC (drive on = 1): M1F drain switch
+XI9N DC DB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XI10P DD DC VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2        ; DD (drive on = 0): head switch (~0.6 pF), M1F gate pull-down;
+XI10N DD DC VSS VSS sg13_lv_nmos w=2u l=0.13u             ; last: the copies are already off at their gates
+
+* ---- master: IREF into the unit diode ----
+XMSIN IREF EN VGT VSS sg13_lv_nmos w=2u l=0.13u           ; IREF path switch, open in power-down: a TG, as
+XMSIP IREF ENB VGT VDD sg13_lv_pmos w=8u l=0.13u ng=2     ; an NMOS alone at 0.62 V cannot pass 50 uA at slow_cold
+XM0 VGT VGT VSS VSS sg13_lv_nmos w=2u l=0.5u              ; unit device of the macro: 50 uA, VGS ~0.56 V tt
+XPDG VGT ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; power-down: master gate to VSS
+
+* ---- steady PMOS line VP (unit PMOS w=4u l=0.3u at 50 uA, VSG ~0.68 V tt) ----
+XM1 M1D VGT VSS VSS sg13_lv_nmos w=2u l=0.5u              ; 1:1 copy into the PMOS diode VP
+XS1 VP EN M1D VSS sg13_lv_nmos w=2u l=0.13u               ; stacks M1's leakage when VP is pulled up (~3 mV on)
+XHSS SS ENB VDD VDD sg13_lv_pmos w=25u l=0.3u ng=5        ; steady head: same drop per current as XHS (~35 mV at 0.16 mA), so
+*                                                           ; VP and GPF sit alike and M1, M1F see equal VDS; stacks in power-down
+XMP0 VP VP SS VDD sg13_lv_pmos w=4u l=0.3u                ; PMOS line diode, 1 unit
+XPUP VP EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u            ; power-down: VP to VDD (copies off, stacked with XHSS)
+
+* ---- FAST line GPF: 8 units from VGT while D; copies at 3x. M1F's gate joins VGT through a TG
+* that opens (X2 rising, DA falling) as the FAST line jumps to VDD (DP) and before M1F stops, so little
+* of either reaches VGT (the steady mirrors and VB_VAR's reference hang on VGT). The TG is wide: at
+* slow_cold only its PMOS conducts at 0.62 V. GPF's diode shares the copies' head switch ----
+XSGN VGT DA GNF VSS sg13_lv_nmos w=8u l=0.13u ng=2        ; TG, NMOS half (off at slow_cold)
+XSGP VGT X2 GNF VDD sg13_lv_pmos w=16u l=0.13u ng=4       ; TG, PMOS half: ~1.4 kohm at slow_cold into M1F's ~0.1 pF
+XPDN GNF DD VSS VSS sg13_lv_nmos w=0.5u l=0.13u           ; after D and in power-down: M1F's gate to VSS
+XM1F M1FD GNF VSS VSS sg13_lv_nmos w=16u l=0.5u ng=8      ; 8 units: 0.4 mA charges the FAST line (~1 pF) in ~2 ns
+XS1F GPF DC M1FD VSS sg13_lv_nmos w=8u l=0.13u ng=2       ; drain switch (DC): ~8 mV on (M1F's VDS sets the FAST level at slow corners); stacks its leakage
+XHS SF DD VDD VDD sg13_lv_pmos w=500u l=0.3u ng=100       ; head switch of the FAST line: 3.2 mA, ~35 mV; off in power-down,
+*                                                           ; stacked with the off copies (l=0.3u: a third of l=0.13u's leakage)
+XMP0F GPF GPF SF VDD sg13_lv_pmos w=32u l=0.3u ng=8       ; FAST line diode, 8 units
+XPUG GPF DP VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4       ; FAST line to VDD on the DP edge, with the diodes' source
+*                                                           ; switches (DA): copies and diodes stop together
+
+* ---- tail reference VFT: unit diode over a 1/36 replica of the tail's switch (w=60u/36) ----
+XMPT VFT VP SS VDD sg13_lv_pmos w=4u l=0.3u              ; 1 unit copy: 50 uA
+XMT VFT VFT MTS VSS sg13_lv_nmos w=2u l=0.5u              ; unit diode (the 36 tail units and the keeper)
+XRT MTS EN VSS VSS sg13_lv_nmos w=1.67u l=0.13u           ; 1/36 of the tail switch, gate at VDD like CORE_EN
+XPDT VFT ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; power-down pull-down
+
+* ---- tail outputs: R_f into C_f. During D each output also has its own 24-unit diode with a
+* 24/36 replica switch at its source (on = DA) and a 24-unit copy from the FAST line ----
+XRFI VFT NB_TAIL_I VSS rppd w=0.5u l=95u                  ; R_f ~50 kohm: with C_f, pole ~0.5 MHz on mirror noise
+XCFI VSS NB_TAIL_I VSS VSS sg13_lv_nmos w=250u l=2u ng=50 ; C_f ~6 pF MOS (inverted at ~0.6 V, 5 um fingers: low ESR);
+*                                                           ; with Cc + Cg ~7.5 pF: 0.05 pC moves NB_TAIL 1.1%
+XMPFI NB_TAIL_I GPF SF VDD sg13_lv_pmos w=97.6u l=0.3u ng=24 ; FAST copy, 24 units +1.7% (trims the diode's drop to VFT's): 1.2 mA
+XMWI NB_TAIL_I NB_TAIL_I SWI VSS sg13_lv_nmos w=48u l=0.5u ng=24 ; wide diode, 24 units: ~1 ns recovery from the CORE_EN kick
+XRWI SWI DA VSS VSS sg13_lv_nmos w=40u l=0.13u ng=24    ; its source switch: 24 fingers like XRT's (24/36 of the tail switch)
+XPDTI NB_TAIL_I ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; power-down pull-down
+XRFQ VFT NB_TAIL_Q VSS rppd w=0.5u l=95u
+XCFQ VSS NB_TAIL_Q VSS VSS sg13_lv_nmos w=250u l=2u ng=50
+XMPFQ NB_TAIL_Q GPF SF VDD sg13_lv_pmos w=97.6u l=0.3u ng=24
+XMWQ NB_TAIL_Q NB_TAIL_Q SWQ VSS sg13_lv_nmos w=48u l=0.5u ng=24
+XRWQ SWQ DA VSS VSS sg13_lv_nmos w=40u l=0.13u ng=24
+XPDTQ NB_TAIL_Q ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* ---- buffer / detector reference NB_BUF (the sinks have no source switch: bare unit diode) ----
+XMPB NB_BUF VP SS VDD sg13_lv_pmos w=4u l=0.3u           ; 1 unit copy: 50 uA
+XMB NB_BUF NB_BUF VSS VSS sg13_lv_nmos w=2u l=0.5u        ; unit diode: 96 sink units at 50 uA each
+XCB VSS NB_BUF VSS VSS sg13_lv_nmos w=120u l=2u ng=24    ; ~3 pF MOS: holds NB_BUF through the release and buffer kicks
+XRGB GPF GPB VSS rppd w=2u l=2u                           ; ~300 ohm into its copies' gates: they stop as late as the diode
+XMPBF NB_BUF GPB SF VDD sg13_lv_pmos w=44.6u l=0.3u ng=12 ; FAST copy, 12 units -7% (its source switch adds ~5 mV): 0.55 mA
+XMBW NB_BUF NB_BUF SBW VSS sg13_lv_nmos w=24u l=0.5u ng=12 ; FAST wide diode, 12 units
+XSBW SBW DA VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12      ; its source switch: wide (~10 ohm), ~6 mV at 0.6 mA
+XPDB NB_BUF ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u       ; power-down pull-down
+XRD NB_BUF NB_DET VSS rppd w=0.5u l=19u                   ; 10 kohm: isolates detector kicks from the buffer sinks
+XPDD NB_DET ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u       ; power-down pull-down
+
+* ---- varactor bias VB_VAR: A = I*R (25 uA into rppd: does not follow VDD; nothing else loads
+* A). An NMOS follower M3 shifts A down to G, and a PMOS flipped voltage follower shifts back up:
+* VB_VAR = A - VGS3 + VSG4. M4's current (150 uA) is fixed by its drain sink; the shunt device
+* M5 sources what the load takes (0.43 mA at 20 ns): out ~ 1/(gm4 ro4 gm5). M5 has only
+* VDD - VB_VAR across it at slow_cold, and at fast_hot its quiescent VSG must keep X (M4's drain)
+* below VB_VAR - VDSAT: that sets the 150 uA. The reference line VPV is wide (VDSAT ~0.1 V).
+* In power-down G is at VDD (M4 off); at wake-up the 50 uA sink brings it down in ~2 ns ----
+XRVG VGT VGTV VSS rppd w=0.5u l=19u                       ; 10 kohm into VB_VAR's mirror gates (~0.2 pF): ~2 ns low-pass
+*                                                           ; keeps the drive release's edges on VGT out of A and VB_VAR
+XM2 M2D VGTV VSS VSS sg13_lv_nmos w=1u l=0.5u             ; half unit: 25 uA into VPV
+XS2 VPV EN M2D VSS sg13_lv_nmos w=1u l=0.13u              ; stacks M2's leakage when VPV is pulled up
+XMPV0 VPV VPV VDD VDD sg13_lv_pmos w=16u l=0.3u ng=4      ; wide PMOS diode: VSG ~0.45 V
+XPUV VPV EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u           ; power-down: line to VDD
+XMPV AS VPV VDD VDD sg13_lv_pmos w=16u l=0.3u ng=4        ; 1:1 copy: 25 uA into A
+XSPV A ENB AS VDD sg13_lv_pmos w=4u l=0.13u               ; static drain switch: stacks its leakage (~3 mV on)
+XRV A VSS VSS rppd w=0.5u l=53u                           ; ~27 kohm: 23 uA -> ~0.63 V at A
+XM3 VDD A G VSS sg13_lv_nmos w=4u l=0.5u ng=2             ; NMOS follower: G = A - VGS (no current from A)
+XM3S M3D VGTV VSS VSS sg13_lv_nmos w=2u l=0.5u             ; unit: 50 uA out of G
+XS3 G EN M3D VSS sg13_lv_nmos w=2u l=0.13u                ; stacks its leakage when G is pulled up
+XPUGV G EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u            ; power-down: G to VDD (M4 off)
+XM4 X G VB_VAR VDD sg13_lv_pmos w=36u l=0.8u ng=6         ; follower at 150 uA, moderate inversion (tracks M3); l=0.8u: its
+*                                                           ; VSG moves ~1% as X follows the load; G ~0.35 pF
+XM4S M4SD VGTV VSS VSS sg13_lv_nmos w=12u l=1u ng=6        ; ~150 uA fixed in the follower; l=1u, half the density: stays
+*                                                           ; saturated with X down to ~0.12 V (heavy load at slow_cold)
+XS4 X EN M4SD VSS sg13_lv_nmos w=4u l=0.13u               ; stacks its leakage when X is pulled up (~10 mV on)
+XM5 VB_VAR X VDD VDD sg13_lv_pmos w=40u l=0.3u ng=10      ; shunt source: 0.6 mA at VSD 0.2 V (slow_cold); wider helps the
+*                                                           ; slow corners, narrower fast_hot (X near VB_VAR: M4 leaves saturation)
+XPUX X EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u             ; power-down: X to VDD (M5 off)
+XPDV VB_VAR ENB VSS VSS sg13_lv_nmos w=1u l=0.13u         ; power-down pull-down
+.ends qvco_bias

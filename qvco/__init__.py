@@ -1,0 +1,1 @@
+"""stopstart_qvco: product scripts (phase measurement)."""

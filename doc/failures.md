@@ -1,0 +1,81 @@
+# Design failures
+
+Each failure met while designing stopstart_qvco: what failed, its cause, its fix. Figures name the
+bench that showed them; all are schematic simulations (ngspice 45, IHP SG13G2 models) through
+`signoff sim`.
+
+## Cores (ip/qvco_cores.sp)
+
+- **Cores pulled to 0/180 deg instead of quadrature.** Both cores' varactor gates sat on one VTUNE
+  node behind the bench's 1 kohm: the varactors' second-harmonic currents of the two cores met
+  there and coupled the cores directly, more strongly than the tail coupling. Seen in a cores bench
+  at 50 and 130 uA of bias: phase walked from -115 to 180 deg. Fix: per-core RC filters (2 kohm,
+  2 pF) on VTUNE and VB_VAR inside the cell; the same runs then settle at -90 deg.
+- **Above about 1.9 Vppd of tank swing the coupling favours 0/180 deg (R4).** With the planned
+  3 mA tail the tank swung 2.2 to 2.9 Vppd and the phase went to 180 deg. The one-core bench
+  (benches/cs2f.sp) shows the common-source second harmonic peaking near 1.6 Vppd and vanishing,
+  with its phase turning, near 2.1 to 2.3 Vppd. Fix: tail of 32 units (1.6 mA), about 1.4 Vppd at
+  tt, on the strong side of that null.
+- **No start-up: the seed decayed.** With the tail switch open the common-source node floated; the
+  tail-gate bias coming up pumped it through Cc to 1.6 V, and at CORE_EN it fell about 1 V and
+  pulled the other core's tail gate down 0.2 V through Cc, with the filtered bias (50 kohm) too slow
+  to restore it. Fix: a one-unit keeper holds each common-source node near its running level, Ck
+  from the buffered enable edge returns the remaining charge, and R_b is 300 ohm instead of 2 kohm
+  (the tail gate follows its bias in 0.5 ns).
+- **Frequency 4.1 GHz, then 3.05 GHz, then 3.26 GHz centre.** First sizes gave 1.1 pF a side;
+  then the fixed MIM was sized before the varactor range was known. Fix: varactors of 5 x 56 um x
+  0.5 um a side behind 3.75 pF, fixed 0.73 pF a side: f(0.1 V) 2.83 GHz, f(1.1 V) 3.48 GHz in the
+  cores bench at tt.
+- **Series resistance in the coupling path lost the lock.** 50 to 150 ohm between the
+  common-source node and Cc (tried to turn the coupling's phase) unlocked the cores with a 10 fF
+  offset. Not kept.
+
+## Seed (ip/qvco_seed.sp)
+
+- **Falling seed edges and a 116 ps Q delay.** Three inversions in the I path gave a falling edge;
+  the delay cap made the Q path 116 ps late (T/4 is 77 to 80 ps). Fix: two stages on the I path
+  and four on the Q path, a 6 fF delay cap: 94 ps at tt.
+
+## Buffer (ip/qvco_buf.sp) and mixer load (benches/mixer_load.sp)
+
+- **Power-down leakage 594 nA a buffer at fast_hot** (budget 150 nA): the off sink leaks about
+  10 nA/um and the follower, gate at VDD, supplies it. Fix: a PMOS header (60u/0.2u) on the
+  follower's drain, switched by a one-unit level detector on NB_BUF: 90 nA.
+- **Header too leaky or too resistive:** at l = 0.13 um it leaked 171 nA; at 0.3 to 0.5 um it cut
+  the swing at slow_hot by 10 to 37%. Fix: 60u/0.2u.
+- **A 0.8 V mixer gate bias leaves the quad's sources at 0.11 V (R8).** Fix (bench): a replica bias,
+  0.30 V plus one switch's VGS at 0.5 mA: sources at 0.32 V minimum.
+- **Sink VDS at the slow_cold trough 71 mV** (plan: 100 mV): the follower's VGS at 1.2 mA is 0.65 to
+  0.77 V. Not fixed within 30 fF of input capacitance; the swing holds there (1.26 Vppd).
+
+## Detector (ip/qvco_det.sp)
+
+- **Threshold 1.1 Vppd** on the first offset: the follower rectifier's gain is below the
+  weak-inversion estimate. Fix: offset from the simulated curve, 0.87 Vppd.
+- **TRIP 4 to 6 ns late:** slow first stage and a 1.5 ns filter. Fix: small gain device, faster
+  tail, 0.35 ns filter: 2.6 to 3.2 ns.
+- **Bias string took 30 ns to settle; a 0.1 V glitch on TRIP at wake; a deadlock** when the bias
+  pull-up was gated on its own output. Fix: string at 4 units with a diode replica, an output clamp
+  released once the string is up, and two separate enables.
+- **Threshold sigma 0.073 Vppd** (mismatch). Fix: larger rectifier, sink and comparator devices:
+  0.029 Vppd over 10 samples.
+- **Comparator tail at 0.03 V of VDS at slow_cold.** Fix: lower no-signal level and a wider pair;
+  still in triode (0.08 V) there, with threshold and delay holding.
+
+## Bias (ip/qvco_bias.sp)
+
+- **First cut (for R_b = 2 kohm):** a 2 ns boost pulse pulled the tail biases to VDD so that the tail
+  gates settled by 20 ns; with R_b at 300 ohm it overshoots, and it is removed. The first cut also
+  missed 1% settling at slow_cold (-3.1% at 20 ns), leaked 605 nA at fast_hot in power-down, and its
+  36 kohm VB_VAR output took hundreds of ns into the cores' filters.
+- **IREF switch:** an NMOS alone at 0.62 V could not pass 50 uA at slow_cold. Fix: a transmission gate.
+- **FAST release kicks:** the wide diode switched off before the PMOS copy (VFT spiked to 1.15 V),
+  the copies' gate line kicked the steady outputs. Fix: reordered stages, a separate FAST PMOS line,
+  dummies for the switches' charge.
+
+## Benches
+
+- `>` inside a `let` in a .control block is an output redirection in ngspice: it wrote files named
+  after the expression. Fix: `gt`, `lt`, `ge`, `le`.
+- `signoff sim ... --corner tt` also ran the ten mismatch samples (three at a time), since the
+  locked rows ask for them. Fix: `--samples 0` while designing (the Makefile's targets pass it).
