@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: wake quad tune pd test check layout model datasheet
+.PHONY: wake quad tune pd directed test check layout model datasheet
 
 # the main job: the wake bench at one corner, nominal devices
 wake:
@@ -20,6 +20,16 @@ tune:
 
 pd:
 	$(SIGNOFF) sim signoff/qvco.toml pd --corner $(CORNER) --samples 0
+
+# the design review's directed runs at tt (coupling sense and lock range, seed window, one core's
+# common-source second harmonic); their figures are recorded in doc/design_review.rst
+directed:
+	$(SIGNOFF) sim benches/directed.toml coupling --corner tt --samples 0 --at tq=2e-11
+	$(SIGNOFF) sim benches/directed.toml coupling --corner tt --samples 0 --at tq=1.35e-10
+	$(SIGNOFF) sim benches/directed.toml coupling --corner tt --samples 0 --at dcq=3e-15
+	$(SIGNOFF) sim benches/directed.toml coupling --corner tt --samples 0 --at dcq=1e-14
+	$(SIGNOFF) sim benches/directed.toml coupling --corner tt --samples 0 --at vt=0.35
+	$(SIGNOFF) sim benches/directed.toml cs2f --corner tt --samples 0 --at iref=3e-5,5e-5,7e-5,9e-5,1.2e-4
 
 test:
 	$(PYTHON) -m pytest -q tests

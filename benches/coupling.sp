@@ -10,7 +10,7 @@ coupling: the cores' coupling, directed runs of the design review (R3, R4, R5)
 * post (qvco.phase) reads the settled phase of Q against I and the lock time from CORE_EN.
 .include ../ip/qvco_cores.sp
 .include ../ip/tank_inductor.sp
-.param tq=80p vt=0.6 dcq=0
+.param tq=80p vt=0.6 dcq=0 vbv=0.9
 VDD vdd 0 {vdd}
 IRI vdd nbi 50u
 XDI nbi nbi 0 0 sg13_lv_nmos w=2u l=0.5u
@@ -18,7 +18,7 @@ CNI nbi 0 10p
 IRQ vdd nbq 50u
 XDQ nbq nbq 0 0 sg13_lv_nmos w=2u l=0.5u
 CNQ nbq 0 10p
-VVB vbv 0 0.9
+VVB vbv 0 {vbv}
 RVB vbv vbvar 500
 VTU vtu 0 {vt}
 RTU vtu vtune 1k
@@ -39,7 +39,7 @@ CB3 qp 0 {45f+dcq}
 CB4 qn 0 {45f+dcq}
 .option method=gear reltol=1e-4
 .save v(ip) v(in) v(qp) v(qn)
-.tran 4p 80n
+.tran 4p 130n
 .control
 set num_threads=1
 run
