@@ -6,13 +6,8 @@ pd: stopstart_qvco supply current in power-down, bench reference off
 * The bench drivers and loads run from their own supply.
 .include ../ip/qvco.sp
 .include mixer_load.sp
+.include bdrv.sp
 .param vtune_v=0.1
-.subckt bdrv A Y VDD VSS
-XP1 M A VDD VDD sg13_lv_pmos w=2u l=0.13u
-XN1 M A VSS VSS sg13_lv_nmos w=1u l=0.13u
-XP2 Y M VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
-XN2 Y M VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
-.ends bdrv
 VSUP vdd 0 {vdd}
 VBEN vben 0 {vdd}
 VOFF off 0 0

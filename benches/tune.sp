@@ -7,14 +7,9 @@ tune: stopstart_qvco frequency at VTUNE = 0.1 and 1.1 V, from the whole macro
 * the frequency about 0.15% low (a 2 ps step moved it by that much in the cores bench).
 .include ../ip/qvco.sp
 .include mixer_load.sp
+.include bdrv.sp
 .param tclk=25n tc0=5n ten=2n vtune_v=0.6 iref_a=50u
 .param t_en={tc0+ten} t_e1={tc0+tclk}
-.subckt bdrv A Y VDD VSS
-XP1 M A VDD VDD sg13_lv_pmos w=2u l=0.13u
-XN1 M A VSS VSS sg13_lv_nmos w=1u l=0.13u
-XP2 Y M VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
-XN2 Y M VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
-.ends bdrv
 VSUP vsup 0 {vdd}
 RSUP vsup vdd 0.5
 CDEC vdd 0 200p

@@ -8,16 +8,10 @@ wake: stopstart_qvco from power-down to locked quadrature at the corner's supply
 * (qvco.wake_post), which measures lock time, phase and swing with the product's zero-crossing code.
 .include ../ip/qvco.sp
 .include mixer_load.sp
+.include bdrv.sp
 .param tclk=25n tc0=5n ten=2n vtune_v=0.6 iref_a=50u
 .param t_en={tc0+ten} t_e1={tc0+tclk}
 
-* bench CMOS driver: two inverters of kit devices (real edges whatever the source)
-.subckt bdrv A Y VDD VSS
-XP1 M A VDD VDD sg13_lv_pmos w=2u l=0.13u
-XN1 M A VSS VSS sg13_lv_nmos w=1u l=0.13u
-XP2 Y M VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
-XN2 Y M VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
-.ends bdrv
 
 * macro supply: bench source through 0.5 ohm, with 200 pF of on-chip decoupling (bench); the bench
 * drivers, the reference and the mixer loads run from their own bench supply vben, so that i(VSUP)

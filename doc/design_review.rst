@@ -105,7 +105,11 @@ what that run showed or that it has not been run yet. Runs are schematic ngspice
      - major
      - ENABLE late in the cycle (15 ns after an edge, still synchronous): CORE_EN at the next edge
        leaves the bias 10 ns to settle, not 20.
-     - The bias settles its tails and NB_* within 12 ns at every corner (benches/bias.sp), so
-       CORE_EN stays on edge 1; VB_VAR's slower settling moves only the common frequency.
-     - wake with ENABLE 15 ns after the edge (``--at ten=1.5e-8``), and the project's row
-       wake_late_enable (see README for its state).
+     - The bias settles its tails and NB_* within about 12 ns at every corner (benches/bias.sp,
+       helped by FAST's wide diodes), so CORE_EN stays on the first edge and the 80 ns stretch
+       stays open; VB_VAR's slower settling moves only the common frequency. The sequencer's
+       description keeps the rule (CORE_EN on the first edge after ENABLE, FAST until then).
+     - The project's row wake_late_enable (the wake bench with ENABLE 15 ns after the edge, at every
+       corner): locked 25.0, 46.4 and 49.8 ns after ENABLE at tt, slow_cold and slow_hot, with the
+       tail gate 4.1 to 5.0% low at the CORE_EN edge; not locked at fast_hot, where the nominal
+       wake fails too (the varactor C-V knee, doc/failures.md). Listed in signoff/pending.

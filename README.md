@@ -35,36 +35,42 @@ drawn yet, and the sequencer, the model and the datasheet are not built yet (see
 
 ## Results
 
-Schematic (transistor level, estimated wire loads), the wake bench at VTUNE = 0.6 V with ENABLE
-2 ns after a clock edge. Each figure comes from the run named in its column: `signoff sim
-signoff/qvco.toml BENCH --corner C --samples 0` on commit 33d037b with the cores' varactor-bias
-filter as now committed (runs of 2026-12-21). The CI run's table (`signoff run`, all corners and the
-mismatch samples) is in build/signoff/qvco/ after `make check`; its figures are copied below once it
-has run (see "CI run").
+Schematic (transistor level, estimated wire loads). Every figure below comes from the CI run of
+`make check` (`signoff run signoff/qvco.toml`, all four corners and the ten fixed-seed mismatch
+samples at tt) on commit f227d49, whose circuits and benches are those of this commit; the wake
+bench runs at VTUNE = 0.6 V with ENABLE 2 ns after a clock edge, CORE_EN on the next edge.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| function_typical / function_corners: t_locked_ns | <= 150 | 33.0 | 49.0 | 53.8 | **not locked** (-155 deg) |
-| quadrature: q_phase_deg | -94 .. -86 | -90.2 | -88.6 | -88.8 | **-155.3** |
-| swing_i_vppd / swing_q_vppd | >= 0.6 | 0.96 / 0.96 | 0.93 / 0.93 | 0.71 / 0.71 | 0.96 / 0.91 |
+| function_typical / function_corners: t_locked_ns | <= 150 | 33.0 | 49.0 | 53.8 | **not locked** |
+| quadrature: q_phase_deg (settled) | -94 .. -86 | -90.2 | -88.6 | -88.8 | **-155.3** |
+| swing_i_vppd / swing_q_vppd (switch gates) | >= 0.6 | 0.962 / 0.961 | 0.926 / 0.930 | 0.715 / 0.714 | 0.962 / 0.906 |
 | active_current: idd_ma | <= 16 (tt) | 8.44 | 7.20 | 7.08 | 9.51 |
-| device_stress: vstress_v (own row) | <= 1.5 | 1.20 | 1.08 | 1.08 | 1.32 |
-| tuning_low: f_min_ghz (VTUNE 0.1 V) | <= 3.0487 | 2.850 | 2.812 | 2.799 | 2.903 |
+| tuning_low: f_min_ghz (VTUNE 0.1 V) | <= 3.0487 | 2.850 | 2.812 | 2.799 | 2.902 |
 | tuning_high: f_max_ghz (VTUNE 1.1 V) | >= 3.2373 | 3.447 | 3.352 | 3.308 | 3.531 |
-| pd_current: idd_ua | <= 2 | 0.025 | | | 0.98 |
-| wake_late_enable: t_locked_ns, ENABLE 15 ns after the edge (own row) | <= 150 | 24.95 | | | |
+| pd_current: idd_ua | <= 2 | 0.025 | 0.0004 | 0.038 | 0.980 |
+| device_stress: vstress_v (own row, R7) | <= 1.5 | 1.20 | 1.08 | 1.08 | 1.32 |
+| wake_late_enable: t_locked_ns, ENABLE 15 ns after the edge (own row, E1) | <= 150 | 25.0 | 46.4 | 49.8 | **not locked** (-131.5 deg) |
+| settled frequency at VTUNE 0.6 V, GHz (wake) | | 3.205 | 3.336 | 3.181 | 3.031 |
 
-Over the ten fixed-seed mismatch samples at tt (`make quad`, same commit): q_phase_deg from -97.5
-to -85.1 deg (sigma 3.95 deg), 4 of 10 outside the quadrature_mismatch row's -94 to -86 deg; swing
-0.93 to 0.98 Vppd; idd 8.06 to 8.78 mA. The lock range behind it is about 13 MHz (directed run
-`coupling`, doc/design_review.rst R5), under the plan's 45 MHz.
+Mismatch, ten fixed-seed samples at tt (quadrature_mismatch, -94 to -86 deg): q_phase_deg from
+-97.5 to -85.1 (sigma 3.95 deg), **4 of 10 outside**; swing 0.93 to 0.98 Vppd; idd 8.06 to
+8.78 mA. The lock range behind the spread is about 13 MHz (directed run `coupling`,
+doc/design_review.rst R5), under the plan's 45 MHz.
 
-CPU per run (one ngspice thread, this machine): the wake bench 3 min 8 s at tt (130 ns, 5 ps step);
-tune 3 min 14 s (two wakes of 62 ns); pd under a minute.
+The fast_hot misses share one cause, found in directed runs: where the varactors sit at the knee
+of their C-V (VB_VAR - VTUNE about 0.4 to 0.55 V: VTUNE 0.6 V with VB_VAR at 1.00 V at
+fast_hot, or VTUNE 0.35 V at tt) the cores drift from quadrature toward 0 deg. Open, in
+doc/failures.md and signoff/pending.
 
-Not yet measured: t_ready_ns and q_phase_ready_deg (they come with the sequencer), the model's
-figures, the logic's figures, and everything on an extracted core. Every unmet row and every part
-not built is in `signoff/pending` with its reason.
+Met at tt and so function_typical: the whole macro wakes from power-down to locked quadrature,
+I leading Q, 33 ns after ENABLE. Not yet measured: t_ready_ns and q_phase_ready_deg (they come
+with the sequencer), the model's figures, the logic's figures, and everything on an extracted
+core. Every unmet row and every part not built is in `signoff/pending` with its reason.
+
+Time: CI (`.ci/run` from a clean clone, 8 cores) took 12 min 15 s of wall time, 729 s of it the
+spec check's 30 ngspice runs. CPU per run, one ngspice thread: the wake bench 3 min 8 s at tt
+(130 ns at a 5 ps step), tune 3 min 14 s (two wakes of 62 ns at 4 ps), pd under a minute.
 
 ## Commands
 
