@@ -29,7 +29,7 @@ VCEN cen 0 pwl(0 0 {t_e1} 0 {t_e1+100p} {vdd})
 XD1 ena bias_en vben 0 bdrv
 XD2 fst fast vben 0 bdrv
 XD3 cen core_en vben 0 bdrv
-* bench reference: 50 uA from the supply, stepped on with ENABLE (1 ns), 10 Mohm source impedance
+* bench reference: 50 uA from the bench supply, stepped on with ENABLE (1 ns), 10 Mohm source impedance
 IREF vben iref pwl(0 0 {t_en} 0 {t_en+1n} {iref_a})
 RREF vben iref 10meg
 * tuning voltage through 1 kohm

@@ -1,6 +1,8 @@
 Design review: findings and their coverage
 ==========================================
 
+The directed runs' figures are from ``make directed`` on the commit that carries this table.
+
 The plan of record was reviewed before design work by readings that had no part in it (first
 round: R1 to R9) and by a second reading of the plan and the specification (case E1). Each row
 gives the failing case, its severity, the fix taken, and the test or run that covers it, with
@@ -45,28 +47,34 @@ what that run showed or that it has not been run yet. Runs are schematic ngspice
      - FAST acts only on the bias block's filter; the coupling network is live from CORE_EN. The
        bias keeps its low-impedance drive about 3.5 ns after FAST falls, inside its own block, to
        absorb the CORE_EN kick; the coupling path is never shorted.
-     - Directed run ``coupling`` with 10 fF on each of core Q's tank nodes (0.3% lower free-running
-       frequency): the sense holds (see the R5 row for the figures).
+     - Directed run ``coupling`` with 3 fF and 10 fF on each of core Q's tank nodes (about 2.9 and
+       9.7 MHz lower free-running frequency): the sense holds, Q lagging I by 96.7 and 116.7 deg
+       (see R5).
    * - R4
      - blocker (settled on transistors)
      - The common-source second harmonic's phase against the |v| peaks flips as the pair enters
        triode; near the null the coupling vanishes, and on one side 0/180 deg is stable.
-     - Shown and confirmed on transistors: one core's CS second harmonic (directed ``cs2f``) grows
-       to about 37 mV near 1.6 Vppd of tank swing and vanishes near 2.1 to 2.3 Vppd, where its
-       phase turns from about -27 deg to -149 deg; with the planned 3 mA tail (2.2 to 2.9 Vppd) the
-       cores went to 180 deg. The tail is set for about 1.4 Vppd at tt, on the -90 deg side.
-     - Directed ``coupling`` with the Q seed at T/16 (20 ps) and 7T/16 (135 ps): both settle at
-       -90 deg (-90.5 and -89.5 at 80 ns, locked within 5 deg 22 and 26 ns after CORE_EN). Corner
-       coverage of the swing window: the wake bench at the four corners (CI).
+     - Shown on transistors: one core's CS second harmonic (directed ``cs2f``, core Q at rest) is
+       14, 32, 38, 30 and 7 mV at 0.67, 1.13, 1.50, 1.80 and 2.19 Vppd of tank swing, its phase
+       against the |v| peaks -35 to -25 deg up to 1.8 Vppd and turning (-77 deg) at 2.19 Vppd;
+       with the planned 3 mA tail (2.2 to 2.9 Vppd) the cores went to 180 deg. The tail is set
+       for about 1.4 Vppd at tt, near the strongest second harmonic, on the -90 deg side.
+       Found on transistors and open: where the varactors sit at the knee of their C-V
+       (VB_VAR - VTUNE about 0.4 to 0.55 V) the cores leave -90 deg (doc/failures.md).
+     - Directed ``coupling`` with the Q seed at T/16 (20 ps) and 7T/16 (135 ps): -90.13 and
+       -90.10 deg at 130 ns, within 5 deg from 23.0 and 26.4 ns after CORE_EN. With VTUNE at
+       0.35 V: -2.2 deg (lost). The wake bench covers the four corners in CI: fast_hot is lost
+       there (the knee).
    * - R5
      - major
      - Lock range of 3x the 3-sigma mismatch gives about 10 deg; the pair and varactors need
        separate instances.
      - Pair as four instances a side, varactors as five L = 0.5 um instances a side.
-     - Directed ``coupling`` with 3 fF and 10 fF on core Q's tank nodes (about 3 and 10 MHz):
-       settled at -96.4 and -114.6 deg, so df_L is about 13 MHz from sin(2d) = df/df_L. The plan
-       asks for df_L >= 11.5 x the 3-sigma core mismatch (about 45 MHz at sigma(df/f) = 0.04%):
-       **not met**; the mismatch run (quadrature_mismatch) shows what it costs. Listed open.
+     - Directed ``coupling`` with 3 fF and 10 fF on core Q's tank nodes (about 2.9 and 9.7 MHz):
+       settled at -96.7 and -116.7 deg, so df_L is about 12 to 13 MHz from sin(2d) = df/df_L. The
+       plan asks for df_L >= 11.5 x the 3-sigma core mismatch (about 45 MHz at sigma(df/f) =
+       0.04%): **not met**. The mismatch run (quadrature_mismatch, CI) shows the cost: -97.5 to
+       -85.1 deg over ten samples, sigma 3.95 deg, 4 outside the row. Listed open.
    * - R6
      - major
      - READY from the amplitude trip alone rose before lock ended.

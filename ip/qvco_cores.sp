@@ -16,8 +16,9 @@
 * Tank (architecture, tank and frequency): 1.5 nH halves (tank_inductor, outside this cell) with
 * about 1.6 pF a side at 3.143 GHz; amplitude (2/pi) I_tail Rp_diff.
 * The coupling's sense was settled on these transistors (R4): with the tail at 1.6 mA the tank swing
-* stays below the point (about 1.9 Vppd) above which the 2f coupling favours 0/180 deg, and -90 deg
-* is the attractor from seeds between T/16 and 7T/16.
+* stays below the point (about 1.9 to 2.1 Vppd) above which the 2f coupling favours 0/180 deg, and
+* -90 deg is the attractor from seeds between T/16 and 7T/16. Open: where VB_VAR - VTUNE sits at
+* the varactors' C-V knee (about 0.4 to 0.55 V) the cores drift toward 0 deg (doc/failures.md).
 .subckt qvco_cores VDD VSS IP_T IN_T QP_T QN_T NB_TAIL_I NB_TAIL_Q VB_VAR VTUNE CORE_EN
 + SEED_I SEED_Q
 
@@ -38,7 +39,7 @@ XMI2B IN_T IP_T CSI VSS sg13_lv_nmos w=8u l=0.13u ng=4
 XMI2C IN_T IP_T CSI VSS sg13_lv_nmos w=8u l=0.13u ng=4
 XMI2D IN_T IP_T CSI VSS sg13_lv_nmos w=8u l=0.13u ng=4
 * tail: 32 unit devices (2u fingers as the unit w=2u l=0.5u): 1.6 mA, for 1.4 Vppd at the tank,
-* below the swing where the coupling's sense turns (about 1.9 Vppd, R4); long L for output resistance
+* below the swing where the coupling's sense turns (about 1.9 to 2.1 Vppd, R4); long L for output resistance
 XMTI CSI TGI XSI VSS sg13_lv_nmos w=64u l=0.5u ng=32
 * series switch at the tail's source: ~10 ohm on (16 mV at 1.6 mA); off, it stacks the tail in
 * power-down and holds the core off until CORE_EN (R2)
@@ -92,7 +93,7 @@ XMQ2B QN_T QP_T CSQ VSS sg13_lv_nmos w=8u l=0.13u ng=4
 XMQ2C QN_T QP_T CSQ VSS sg13_lv_nmos w=8u l=0.13u ng=4
 XMQ2D QN_T QP_T CSQ VSS sg13_lv_nmos w=8u l=0.13u ng=4
 * tail: 32 unit devices (2u fingers as the unit w=2u l=0.5u): 1.6 mA, for 1.4 Vppd at the tank,
-* below the swing where the coupling's sense turns (about 1.9 Vppd, R4); long L for output resistance
+* below the swing where the coupling's sense turns (about 1.9 to 2.1 Vppd, R4); long L for output resistance
 XMTQ CSQ TGQ XSQ VSS sg13_lv_nmos w=64u l=0.5u ng=32
 * series switch at the tail's source: ~10 ohm on (16 mV at 1.6 mA); off, it stacks the tail in
 * power-down and holds the core off until CORE_EN (R2)

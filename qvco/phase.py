@@ -195,8 +195,9 @@ def main(argv: list[str] | None = None) -> int:
     print(f"swing_i_vppd = {r.swing_i_vppd:.4f}")
     print(f"swing_q_vppd = {r.swing_q_vppd:.4f}")
     if r.t_locked is None:
-        print("phase: never locked within the record", file=sys.stderr)
-        return 1
+        # a measured outcome: t_locked_ns stays unprinted, so a row that needs it fails
+        print("phase: never locked within the record: t_locked_ns not printed", file=sys.stderr)
+        return 0
     print(f"t_locked_ns = {(r.t_locked - args.t0) * 1e9:.3f}")
     return 0
 

@@ -145,3 +145,21 @@ def test_second_harmonic_phase_and_amplitude(psi):
     assert a == pytest.approx(0.7, rel=0.01)
     assert b == pytest.approx(0.04, rel=0.02)
     assert abs(((p - psi) + 180) % 360 - 180) < 1.0
+
+
+def test_cli_never_locked_prints_no_lock_time():
+    p = subprocess.run([sys.executable, "-m", "qvco.phase", str(CASES / "quad_swapped.txt")],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode == 0
+    assert "t_locked_ns" not in p.stdout
+    assert "never locked" in p.stderr
+    out = dict(line.split(" = ") for line in p.stdout.splitlines())
+    assert float(out["q_phase_deg"]) == pytest.approx(90.0, abs=0.3)
+
+
+def test_wake_post_unlocked_record(tmp_path):
+    p = wake_post(tmp_path, CASES / "wake_unlocked.txt")
+    assert p.returncode == 0, p.stderr
+    assert "t_locked_ns" not in p.stdout
+    out = dict(line.split(" = ") for line in p.stdout.splitlines())
+    assert float(out["q_phase_deg"]) == pytest.approx(90.0, abs=0.3)

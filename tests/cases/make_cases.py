@@ -63,16 +63,18 @@ if __name__ == "__main__":
     write("quad_q_small.txt", t, c)
     # a wake record as benches/wake.sp writes it: ENABLE at 2 ns, oscillation from 10 ns, switch
     # gates at 0.9 of the outputs
-    t, c = quad(-90.0, 1.0, 1.0, t_on=10e-9, t_end=24e-9)
-    ena = np.where(t >= 2e-9, 1.2, 0.0)
-    names = ["time", "v(ena)", "v(ip)", "v(in)", "v(qp)", "v(qn)",
-             "v(xlip.sg)", "v(xlin.sg)", "v(xlqp.sg)", "v(xlqn.sg)"]
-    sg = [0.8 + 0.9 * (x - 0.55) for x in c]
-    data = np.column_stack([t, ena] + c + sg)
-    with open(HERE / "wake_record.txt", "w") as fh:
-        fh.write(" ".join(names) + "\n")
-        for row in data:
-            fh.write(" ".join(f"{x:.10e}" for x in row) + "\n")
+    # and the same with Q leading I (+90 deg): never locked
+    for name, ph in (("wake_record.txt", -90.0), ("wake_unlocked.txt", 90.0)):
+        t, c = quad(ph, 1.0, 1.0, t_on=10e-9, t_end=24e-9)
+        ena = np.where(t >= 2e-9, 1.2, 0.0)
+        names = ["time", "v(ena)", "v(ip)", "v(in)", "v(qp)", "v(qn)",
+                 "v(xlip.sg)", "v(xlin.sg)", "v(xlqp.sg)", "v(xlqn.sg)"]
+        sg = [0.8 + 0.9 * (x - 0.55) for x in c]
+        data = np.column_stack([t, ena] + c + sg)
+        with open(HERE / name, "w") as fh:
+            fh.write(" ".join(names) + "\n")
+            for row in data:
+                fh.write(" ".join(f"{x:.10e}" for x in row) + "\n")
     # garbled: a row cut short and a word in the data
     lines = (HERE / "quad_m90.txt").read_text().splitlines()
     lines[40] = lines[40].split()[0] + " 0.5 0.5"

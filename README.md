@@ -36,9 +36,11 @@ drawn yet, and the sequencer, the model and the datasheet are not built yet (see
 ## Results
 
 Schematic (transistor level, estimated wire loads). Every figure below comes from the CI run of
-`make check` (`signoff run signoff/qvco.toml`, all four corners and the ten fixed-seed mismatch
-samples at tt) on commit f227d49, whose circuits and benches are those of this commit; the wake
-bench runs at VTUNE = 0.6 V with ENABLE 2 ns after a clock edge, CORE_EN on the next edge.
+`make check` (`signoff run signoff/qvco.toml`: all four corners and the ten fixed-seed mismatch
+samples at tt) on commits f227d49 and 7cd78e3, which gave the same figures; the circuits and
+benches are those of this commit (later changes touched comments, docs and the phase tool's exit
+code only). The wake bench runs at VTUNE = 0.6 V with ENABLE 2 ns after a clock edge and CORE_EN
+on the next edge.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
@@ -60,16 +62,17 @@ doc/design_review.rst R5), under the plan's 45 MHz.
 
 The fast_hot misses share one cause, found in directed runs: where the varactors sit at the knee
 of their C-V (VB_VAR - VTUNE about 0.4 to 0.55 V: VTUNE 0.6 V with VB_VAR at 1.00 V at
-fast_hot, or VTUNE 0.35 V at tt) the cores drift from quadrature toward 0 deg. Open, in
-doc/failures.md and signoff/pending.
+fast_hot, or VTUNE 0.35 V at tt, where a directed run ends at -2.2 deg) the cores drift from
+quadrature toward 0 deg. Three attempts did not mend it; open, in doc/failures.md and
+signoff/pending.
 
 Met at tt and so function_typical: the whole macro wakes from power-down to locked quadrature,
 I leading Q, 33 ns after ENABLE. Not yet measured: t_ready_ns and q_phase_ready_deg (they come
 with the sequencer), the model's figures, the logic's figures, and everything on an extracted
 core. Every unmet row and every part not built is in `signoff/pending` with its reason.
 
-Time: CI (`.ci/run` from a clean clone, 8 cores) took 12 min 15 s of wall time, 729 s of it the
-spec check's 30 ngspice runs. CPU per run, one ngspice thread: the wake bench 3 min 8 s at tt
+Time: CI (`.ci/run` from a clean clone with an empty HOME, 8 cores) took 728 s of wall time on
+7cd78e3 (720 s of it the spec check's 30 ngspice runs, eight at a time). CPU per run, one ngspice thread: the wake bench 3 min 8 s at tt
 (130 ns at a 5 ps step), tune 3 min 14 s (two wakes of 62 ns at 4 ps), pd under a minute.
 
 ## Commands

@@ -13,8 +13,8 @@ bench that showed them; all are schematic simulations (ngspice 45, IHP SG13G2 mo
   2 pF) on VTUNE and VB_VAR inside the cell; the same runs then settle at -90 deg.
 - **Above about 1.9 Vppd of tank swing the coupling favours 0/180 deg (R4).** With the planned
   3 mA tail the tank swung 2.2 to 2.9 Vppd and the phase went to 180 deg. The one-core bench
-  (benches/cs2f.sp) shows the common-source second harmonic peaking near 1.6 Vppd and vanishing,
-  with its phase turning, near 2.1 to 2.3 Vppd. Fix: tail of 32 units (1.6 mA), about 1.4 Vppd at
+  (benches/cs2f.sp) shows the common-source second harmonic peaking at 38 mV near 1.5 Vppd and
+  falling to 7 mV, its phase turning, at 2.2 Vppd. Fix: tail of 32 units (1.6 mA), about 1.4 Vppd at
   tt, on the strong side of that null.
 - **No start-up: the seed decayed.** With the tail switch open the common-source node floated; the
   tail-gate bias coming up pumped it through Cc to 1.6 V, and at CORE_EN it fell about 1 V and
@@ -32,9 +32,16 @@ bench that showed them; all are schematic simulations (ngspice 45, IHP SG13G2 mo
   VTUNE 0.6 V with VB_VAR 1.0 V, drift to 0 deg; VTUNE 0.1, 0.6 and 1.1 V hold -90 deg; fast_hot
   with VB_VAR 0.9 V holds -90.7 deg. Cause, as far as these runs show: the varactors' nonlinearity
   is strongest at the knee, and their second-harmonic current perturbs the common-source second
-  harmonic that the coupling uses. Attempt 1: per-core VTUNE and VB_VAR filters five times larger
-  (9.6 pF): the drift slowed (-67 to -43 deg over 40 ns instead of -52 to -8) but went on. Not
-  fixed; listed in signoff/pending (function_corners, quadrature, quadrature_over_vtune).
+  harmonic that the coupling uses. Three attempts, each a directed run at tt, VTUNE 0.35 V:
+  (1) per-core VTUNE and VB_VAR filter caps five times larger (9.6 pF): the drift slowed (-67 to
+  -43 deg over 40 ns instead of -52 to -8) but went on; (2) the varactors' common gate node left
+  floating at 2f (20 kohm, no cap), so that their even-order current could not reach the tank:
+  worse, 0 deg within 60 ns, and fast_hot with VB_VAR 1.0 V went to -1 deg as before; (3) the
+  shared VTUNE node made stiff (100 pF at the bench), to rule out coupling between the cores
+  through it: no change (-67 to -8 deg). So the cause lies within each core (the varactors'
+  nonlinearity at the knee acting on its own core, e.g. amplitude-to-phase conversion), not
+  between the cores. Not fixed; listed in signoff/pending (function_corners, quadrature,
+  wake_late_enable, quadrature_over_vtune).
 - **Frequency drifted 7% during wake.** The varactor nodes settled through 2 kohm + 3 kohm into about
   12 pF (tau ~40 ns) after VB_VAR came up. Fix: 0.5 kohm and 1.6 kohm (tau ~8 ns); VB_VAR's own
   settling (the bias block) remains.
