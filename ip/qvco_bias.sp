@@ -47,13 +47,13 @@
 * ---- logic: the block's own inverters (every digital input buffered locally); small widths:
 * each inverter leaks from its off device in power-down ----
 XI1P ENB BIAS_EN VDD VDD sg13_lv_pmos w=2u l=0.13u        ; ENB: pull-downs, IREF TG, static switches
-XI1N ENB BIAS_EN VSS VSS sg13_lv_nmos w=1u l=0.13u
+XI1N ENB BIAS_EN VSS VSS sg13_lv_nmos w=1u l=0.13u   ; NMOS of this inverter: half the PMOS width for about equal edges
 XI2P EN ENB VDD VDD sg13_lv_pmos w=2u l=0.18u             ; EN: ~20 um of switch gates; l=0.18u: off in power-down, leaks 1/3
-XI2N EN ENB VSS VSS sg13_lv_nmos w=2u l=0.13u
+XI2N EN ENB VSS VSS sg13_lv_nmos w=2u l=0.13u   ; NMOS of this inverter
 XI3P FX FAST VDD VDD sg13_lv_pmos w=1u l=0.13u            ; first stage: small load on the FAST line
-XI3N FX FAST VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XI3N FX FAST VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; NMOS of this inverter: half the PMOS width for about equal edges
 XI4P FF FX VDD VDD sg13_lv_pmos w=1u l=0.18u              ; FF = FAST buffered: resets the delay cap
-XI4N FF FX VSS VSS sg13_lv_nmos w=1u l=0.13u
+XI4N FF FX VSS VSS sg13_lv_nmos w=1u l=0.13u   ; NMOS of this inverter
 * drive-phase delay: DLY is held at VSS while FAST, and charged by ~12 uA (a quarter copy of VP)
 * when FAST falls: it crosses the inverter threshold (~VDD/2) ~3.5 ns later (tt). Current from IREF and
 * MIM cap: the delay follows neither the NMOS/PMOS corner nor much the supply.
@@ -63,18 +63,18 @@ XDSW DLY FF DCS VDD sg13_lv_pmos w=1u l=0.13u             ; no current while FAS
 XCD DLY VSS cap_cmim w=5.8u l=5.8u                        ; C_d ~50 fF: 12 uA x 3.5 ns / 0.6 V (with the inverter gate)
 XDPU DLY EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u           ; power-down: DLY high = drive off
 XI5P X1 DLY VDD VDD sg13_lv_pmos w=1u l=0.18u             ; small: light load on the slow DLY ramp
-XI5N X1 DLY VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XI6P X2 X1 VDD VDD sg13_lv_pmos w=3u l=0.13u
-XI6N X2 X1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XI5N X1 DLY VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; NMOS of this inverter: half the PMOS width for about equal edges
+XI6P X2 X1 VDD VDD sg13_lv_pmos w=3u l=0.13u             ; squares up the slow DLY edge for DA and DP
+XI6N X2 X1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u   ; NMOS of this inverter: half the PMOS width for about equal edges
 XI7P DA X2 VDD VDD sg13_lv_pmos w=3u l=0.18u              ; DA (drive on = 1): the diodes' source switches (~140 um NMOS gate);
 *                                                           ; the PMOS only acts at wake-up (small, long: power-down leakage)
-XI7N DA X2 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XI7N DA X2 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2   ; NMOS of this inverter
 XI11P DP X2 VDD VDD sg13_lv_pmos w=2u l=0.18u             ; DP: same stage as DA, drives only the FAST-line pull-up, so the
 XI11N DP X2 VSS VSS sg13_lv_nmos w=3u l=0.13u             ; copies stop with the diodes (equal charge in and out of NB_*)
 XI8P DB DA VDD VDD sg13_lv_pmos w=2u l=0.13u              ; DB: drives DC
-XI8N DB DA VSS VSS sg13_lv_nmos w=1u l=0.13u
+XI8N DB DA VSS VSS sg13_lv_nmos w=1u l=0.13u   ; NMOS of this inverter: half the PMOS width for about equal edges
 XI9P DC DB VDD VDD sg13_lv_pmos w=1u l=0.18u              ; DC (drive on = 1): M1F drain switch
-XI9N DC DB VSS VSS sg13_lv_nmos w=1u l=0.13u
+XI9N DC DB VSS VSS sg13_lv_nmos w=1u l=0.13u   ; NMOS of this inverter
 XI10P DD DC VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2        ; DD (drive on = 0): head switch (~0.6 pF), M1F gate pull-down;
 XI10N DD DC VSS VSS sg13_lv_nmos w=2u l=0.13u             ; last: the copies are already off at their gates
 
@@ -122,12 +122,12 @@ XMPFI NB_TAIL_I GPF SF VDD sg13_lv_pmos w=97.6u l=0.3u ng=24 ; FAST copy, 24 uni
 XMWI NB_TAIL_I NB_TAIL_I SWI VSS sg13_lv_nmos w=48u l=0.5u ng=24 ; wide diode, 24 units: ~1 ns recovery from the CORE_EN kick
 XRWI SWI DA VSS VSS sg13_lv_nmos w=40u l=0.13u ng=24    ; its source switch: 24 fingers like XRT's (24/36 of the tail switch)
 XPDTI NB_TAIL_I ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; power-down pull-down
-XRFQ VFT NB_TAIL_Q VSS rppd w=0.5u l=95u
-XCFQ VSS NB_TAIL_Q VSS VSS sg13_lv_nmos w=250u l=2u ng=50
-XMPFQ NB_TAIL_Q GPF SF VDD sg13_lv_pmos w=97.6u l=0.3u ng=24
-XMWQ NB_TAIL_Q NB_TAIL_Q SWQ VSS sg13_lv_nmos w=48u l=0.5u ng=24
-XRWQ SWQ DA VSS VSS sg13_lv_nmos w=40u l=0.13u ng=24
-XPDTQ NB_TAIL_Q ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XRFQ VFT NB_TAIL_Q VSS rppd w=0.5u l=95u   ; as XRFI, for core Q (its own filter and drive)
+XCFQ VSS NB_TAIL_Q VSS VSS sg13_lv_nmos w=250u l=2u ng=50   ; as XCFI, for core Q (its own filter and drive)
+XMPFQ NB_TAIL_Q GPF SF VDD sg13_lv_pmos w=97.6u l=0.3u ng=24   ; as XMPFI, for core Q (its own filter and drive)
+XMWQ NB_TAIL_Q NB_TAIL_Q SWQ VSS sg13_lv_nmos w=48u l=0.5u ng=24   ; as XMWI, for core Q (its own filter and drive)
+XRWQ SWQ DA VSS VSS sg13_lv_nmos w=40u l=0.13u ng=24   ; as XRWI, for core Q (its own filter and drive)
+XPDTQ NB_TAIL_Q ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; as XPDTI, for core Q (its own filter and drive)
 
 * ---- buffer / detector reference NB_BUF (the sinks have no source switch: bare unit diode) ----
 XMPB NB_BUF VP SS VDD sg13_lv_pmos w=4u l=0.3u           ; 1 unit copy: 50 uA

@@ -37,9 +37,9 @@ drawn yet, and the sequencer, the model and the datasheet are not built yet (see
 
 Schematic (transistor level, estimated wire loads). Every figure below comes from the CI run of
 `make check` (`signoff run signoff/qvco.toml`: all four corners and the ten fixed-seed mismatch
-samples at tt) on commits f227d49 and 7cd78e3, which gave the same figures; the circuits and
-benches are those of this commit (later changes touched comments, docs and the phase tool's exit
-code only). The wake bench runs at VTUNE = 0.6 V with ENABLE 2 ns after a clock edge and CORE_EN
+samples at tt) on commits f227d49, 7cd78e3 and b8258b5, which gave the same figures; the circuits
+and benches are those of this commit (later changes touched comments, docs and the phase tool's
+exit code only). The wake bench runs at VTUNE = 0.6 V with ENABLE 2 ns after a clock edge and CORE_EN
 on the next edge.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot |
@@ -72,7 +72,7 @@ with the sequencer), the model's figures, the logic's figures, and everything on
 core. Every unmet row and every part not built is in `signoff/pending` with its reason.
 
 Time: CI (`.ci/run` from a clean clone with an empty HOME, 8 cores) took 728 s of wall time on
-7cd78e3 (720 s of it the spec check's 30 ngspice runs, eight at a time). CPU per run, one ngspice thread: the wake bench 3 min 8 s at tt
+7cd78e3 and 661 s on b8258b5, nearly all of it the spec check's 30 ngspice runs, eight at a time. CPU per run, one ngspice thread: the wake bench 3 min 8 s at tt
 (130 ns at a 5 ps step), tune 3 min 14 s (two wakes of 62 ns at 4 ps), pd under a minute.
 
 ## Commands
