@@ -12,7 +12,6 @@ wake: stopstart_qvco from power-down to locked quadrature at the corner's supply
 .param tclk=25n tc0=5n ten=2n vtune_v=0.6 iref_a=50u
 .param t_en={tc0+ten} t_e1={tc0+tclk}
 
-
 * macro supply: bench source through 0.5 ohm, with 200 pF of on-chip decoupling (bench); the bench
 * drivers, the reference and the mixer loads run from their own bench supply vben, so that i(VSUP)
 * is the macro's own current
@@ -45,7 +44,7 @@ XTRP trb trip vben vben sg13_lv_pmos w=1u l=0.13u
 XTRN trb trip 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
 .option method=gear reltol=1e-4
-.save v(ena) v(ip) v(in) v(qp) v(qn) v(xlip.sg) v(xlin.sg) v(xlqp.sg) v(xlqn.sg) v(trip) i(VSUP)
+.save v(ena) v(ip) v(in) v(qp) v(qn) v(xlip.sg) v(xlin.sg) v(xlqp.sg) v(xlqn.sg) i(VSUP)
 + v(xq.ip_t) v(xq.in_t) v(xq.qp_t) v(xq.qn_t) v(xq.xcores.csi) v(xq.xcores.csq)
 + v(xq.xcores.vip) v(xq.xcores.vin) v(xq.xcores.vqp) v(xq.xcores.vqn) v(xq.xcores.vti) v(xq.xcores.vtq)
 + v(xq.nb_tail_i) v(xq.xcores.tgi) v(xq.xcores.ens) v(xq.seed_i) v(vdd) v(core_en)
@@ -80,6 +79,8 @@ let s13 = abs(v(xq.qp_t)-v(qp))
 let s14 = abs(v(xq.qn_t)-v(qn))
 let s15 = abs(v(xq.ip_t)-v(vdd))
 let s16 = abs(v(xq.qn_t)-v(vdd))
+let s18 = abs(v(xq.in_t)-v(vdd))
+let s19 = abs(v(xq.qp_t)-v(vdd))
 let s17 = abs(v(vdd))
 let sm = s1
 let sm = (s2 gt sm)*s2 + (s2 le sm)*sm
@@ -98,6 +99,8 @@ let sm = (s14 gt sm)*s14 + (s14 le sm)*sm
 let sm = (s15 gt sm)*s15 + (s15 le sm)*sm
 let sm = (s16 gt sm)*s16 + (s16 le sm)*sm
 let sm = (s17 gt sm)*s17 + (s17 le sm)*sm
+let sm = (s18 gt sm)*s18 + (s18 le sm)*sm
+let sm = (s19 gt sm)*s19 + (s19 le sm)*sm
 let vstress_v = vecmax(sm)
 echo "vstress_v = $&vstress_v"
 * R2, R9: tail-gate bias at edge 1 against its settled value, and the seed edge against the tail

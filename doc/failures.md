@@ -96,5 +96,15 @@ bench that showed them; all are schematic simulations (ngspice 45, IHP SG13G2 mo
 
 - `>` inside a `let` in a .control block is an output redirection in ngspice: it wrote files named
   after the expression. Fix: `gt`, `lt`, `ge`, `le`.
+- **The wake post's exit code voided whole runs.** A record that never locked made the post exit
+  non-zero, and the tool then dropped every figure of that run (supply current, stress). Fix: a
+  record that never locks prints its other figures and no t_locked_ns (so the rows that need it
+  fail as not measured); only a missing or garbled record exits non-zero. The same for the
+  `qvco.phase` command line.
+- **tune and pd printed nothing.** `meas ... when v(ip,in)=0` needs both nodes' difference as a
+  saved vector (it was not), and `destroy all` between runs removed the first run's result. Fix:
+  `let vd = v(ip)-v(in)` before the measure, and each run's figure kept in a shell variable.
+- **Two design runs of one bench at once clobbered each other's folder** (`signoff sim` refuses the
+  second). Fix: `--out` for each run.
 - `signoff sim ... --corner tt` also ran the ten mismatch samples (three at a time), since the
   locked rows ask for them. Fix: `--samples 0` while designing (the Makefile's targets pass it).
