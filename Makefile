@@ -1,41 +1,59 @@
-# stopstart_qvco: thin targets; each calls signoff, a deck or a script that a reader can also run
-# by hand. `signoff` is a required tool (see README).
+# stopstart_qvco
+# Thin targets: each calls signoff, a deck or a script that you can also run by hand.
 CORNER ?= tt
 SIGNOFF ?= signoff
 PYTHON ?= python3
+KLAYOUT ?= klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS4 := tt,slow_cold,slow_hot,fast_hot
+CROSSINGS := x_slow_cold_hv,x_fast_hot_lv,x_ss_bcs,x_ff_wcs
 
-.PHONY: wake quad tune pd directed test check layout model datasheet
+.PHONY: wake quad tune pd vtune dfda crossings directed layout test check model datasheet
 
-# the main job: the wake bench at one corner, nominal devices
+# the wake bench at one corner, nominal devices
 wake:
-	$(SIGNOFF) sim signoff/qvco.toml wake --corner $(CORNER) --samples 0
+	$(SIGNOFF) sim signoff/qvco.toml wake --corner $(CORNER) --samples 0 --out build/wake-$(CORNER)
 
-# the wake bench over the fixed-seed mismatch samples at the typical corner
+# mismatch: 50 samples at tt at VTUNE 0.2, 0.4 and 0.6 V, and ten at slow_hot
 quad:
-	$(SIGNOFF) sim signoff/qvco.toml wake --corner tt --samples 10
+	$(SIGNOFF) sim signoff/qvco.toml wake --corner tt --samples 50 --at vtune_v=0.2,0.4,0.6 --out build/quad-tt
+	$(SIGNOFF) sim signoff/qvco.toml wake --corner slow_hot --samples 10 --out build/quad-slow_hot
 
 tune:
-	$(SIGNOFF) sim signoff/qvco.toml tune --corner $(CORNER) --samples 0
+	$(SIGNOFF) sim signoff/qvco.toml tune --corner $(CORNER) --samples 0 --out build/tune-$(CORNER)
 
 pd:
-	$(SIGNOFF) sim signoff/qvco.toml pd --corner $(CORNER) --samples 0
+	$(SIGNOFF) sim signoff/qvco.toml pd --corner $(CORNER) --samples 0 --out build/pd-$(CORNER)
 
-# the design review's directed runs at tt (coupling sense and lock range, seed window, one core's
-# common-source second harmonic); their figures are recorded in doc/design_review.rst
+# the coupled cores at VTUNE 0.1 to 1.1 V in 0.1 V steps, four corners
+vtune:
+	$(SIGNOFF) sim benches/blocks.toml cores --corner $(CORNERS4) --samples 0 \
+	  --at vt=0.1,0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1 --out build/vtune
+
+# one core's frequency against its swing over VTUNE, at tt and fast_hot
+dfda:
+	$(SIGNOFF) sim benches/blocks.toml core1 --corner tt,fast_hot --samples 0 --out build/dfda
+
+# each block's shortest bench at the crossings of the specification's ranges
+crossings:
+	$(SIGNOFF) sim benches/blocks.toml seed bias vbloop det buf cores --corner $(CROSSINGS) \
+	  --samples 0 --out build/crossings
+
+# one core's common-source second harmonic against its swing
 directed:
-	$(SIGNOFF) sim benches/directed.toml coupling --corner tt --samples 0 --at tq=2e-11
-	$(SIGNOFF) sim benches/directed.toml coupling --corner tt --samples 0 --at tq=1.35e-10
-	$(SIGNOFF) sim benches/directed.toml coupling --corner tt --samples 0 --at dcq=3e-15
-	$(SIGNOFF) sim benches/directed.toml coupling --corner tt --samples 0 --at dcq=1e-14
-	$(SIGNOFF) sim benches/directed.toml coupling --corner tt --samples 0 --at vt=0.35
-	$(SIGNOFF) sim benches/directed.toml cs2f --corner tt --samples 0 --at iref=3e-5,5e-5,7e-5,9e-5,1.2e-4
+	$(SIGNOFF) sim benches/directed.toml cs2f --corner tt --samples 0 \
+	  --at iref=3e-5,5e-5,7e-5,9e-5,1.2e-4 --out build/directed
+
+# the drawn core, build/layout/qvco_cores.gds
+layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/qvco_cores.py
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the README's test command: tests, then signoff run, whole, on each configuration in signoff/
-check: test
+# the test command: tests, the drawn core, then signoff run, whole, on each configuration
+check: test layout
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c | tee build/signoff-$$(basename $$c .toml).log; \
@@ -43,5 +61,5 @@ check: test
 	    || { echo "make check: $$c did not end SIGNOFF PASS or OPEN"; exit 1; }; \
 	done
 
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -1,10 +1,10 @@
 * buf: a pair of qvco_buf (IN+, IN-) driven from the tank, into the mixer gate load (R8) and the
 * detector input; a third qvco_buf in power-down (NB_BUF = 0, IN = VDD) for its leakage.
-* Figures: swing_vppd, gain, delay_ps at the switch gates (xl*.sg); out_cm_v, sink_vds_min_mv at OUT;
+* Figures: swing_vppd, gain, delay_ps at the switch gates (xlq.sgp, xlq.sgn); out_cm_v, sink_vds_min_mv at OUT;
 * ibuf_ma (one buffer's VDD current); quad_src_v, quad_sink_vds_v (mixer tail sink, R8); cin_ff
 * (small-signal, one side); ipd_na (power-down VDD current of one buffer); vgb_peak_v, vgs_peak_v.
 .include ../ip/qvco_buf.sp
-.include mixer_load.sp
+.include mixer_quad.sp
 .param fo=3.143g apk=0.43 rs=225
 VDD vdd 0 {vdd}
 * per-buffer supply sense (0 V)
@@ -22,17 +22,16 @@ XUB nb nb 0 0 sg13_lv_nmos w=2u l=0.5u
 XBP vddp 0 inp outp nb qvco_buf
 XBN vddn 0 inn outn nb qvco_buf
 * loads: mixer gate load and 15 fF for the detector input
-XLP outp vdd 0 mixer_load
-XLN outn vdd 0 mixer_load
+XLQ outp outn vdd 0 mixer_quad
 CDP outp 0 15f ; detector input (qvco_det), bench stand-in
 CDN outn 0 15f
 * power-down copy: NB_BUF = 0, IN = VDD
 VSPD vdd vddpd 0
 XPD vddpd 0 vdd outpd 0 qvco_buf
-XLPD outpd vdd 0 mixer_load
+XLPD outpd outpd vdd 0 mixer_quad
 CDPD outpd 0 15f
 .option method=gear reltol=1e-4
-.save v(inp) v(inn) v(outp) v(outn) v(xlp.sg) v(xln.sg) v(xlp.sa) v(xln.sa) i(vsp) i(vspd) i(vip)
+.save v(inp) v(inn) v(outp) v(outn) v(xlq.sgp) v(xlq.sgn) v(xlq.sa) v(xlq.sb) i(vsp) i(vspd) i(vip)
 .control
 set num_threads=1
 * input capacitance per side, small-signal at the operating point: Im(Y_in) / w at the IN node
@@ -46,7 +45,7 @@ let tstop = 10e-9
 let tstart = tstop - nper / 3.143e9
 tran 0.5p $&tstop $&tstart
 linearize
-let vd = v(xlp.sg) - v(xln.sg)
+let vd = v(xlq.sgp) - v(xlq.sgn)
 let vo = v(outp) - v(outn)
 let vi = v(inp) - v(inn)
 * fundamental of input and switch-gate differentials; delay from their phase difference
@@ -64,9 +63,9 @@ let m1 = vecmin(v(outp))
 let m2 = vecmin(v(outn))
 let sink_vds_min_mv = 1000 * (m1 + m2 - abs(m1 - m2)) / 2
 let ibuf_ma = 1000 * mean(i(vsp))
-let quad_src_v = mean(v(xlp.sa))
-let q1 = vecmin(v(xlp.sa))
-let q2 = vecmin(v(xln.sa))
+let quad_src_v = mean(v(xlq.sa))
+let q1 = vecmin(v(xlq.sa))
+let q2 = vecmin(v(xlq.sb))
 let quad_sink_vds_v = (q1 + q2 - abs(q1 - q2)) / 2
 let delay_ps = -1e12 * dphi / (2 * pi * 3.143e9)
 * power-down buffer (NB_BUF = 0, IN = VDD): its VDD current averaged over the kept transient window

@@ -5,7 +5,7 @@ pd: stopstart_qvco supply current in power-down, bench reference off
 * alone: a failed one turns silently into a transient one); the worse of the two is the figure.
 * The bench drivers and loads run from their own supply.
 .include ../ip/qvco.sp
-.include mixer_load.sp
+.include mixer_quad.sp
 .include bdrv.sp
 .param vtune_v=0.1
 VSUP vdd 0 {vdd}
@@ -19,10 +19,8 @@ RREF vben iref 10meg
 VTUN vtu 0 {vtune_v}
 RTUN vtu vtune 1k
 XQ vdd 0 iref vtune bias_en fast core_en ip in qp qn trip qvco
-XLIP ip vben 0 mixer_load
-XLIN in vben 0 mixer_load
-XLQP qp vben 0 mixer_load
-XLQN qn vben 0 mixer_load
+XLI ip in vben 0 mixer_quad
+XLQ qp qn vben 0 mixer_quad
 .option method=gear reltol=1e-4
 .save i(VSUP)
 .tran 1n 300n

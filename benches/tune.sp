@@ -1,19 +1,20 @@
-tune: stopstart_qvco frequency at VTUNE = 0.1 and 1.1 V, from the whole macro
-* The macro wakes as in the wake bench (bench-timed control edges through bench CMOS drivers, 50 uA
-* reference, mixer gate loads) once for each tuning voltage; the frequency is read from the
-* differential I buffer output over 10 cycles after 50 ns (27 ns after CORE_EN). The tuning range
-* rows ask for the lowest and the highest frequency over 0.1 to 1.1 V; the curve rises
-* monotonically (VTUNE up, less inversion, less C), so they are the two ends. The 4 ps step reads
-* the frequency about 0.15% low (a 2 ps step moved it by that much in the cores bench).
+tune: stopstart_qvco frequency at the ends of the tuning range
+* The macro wakes as in the wake bench, once at VTUNE 0.1 V and once at 1.1 V, and the frequency
+* of differential I is read over 10 cycles from 80 ns, 57 ns after CORE_EN, once the bias and
+* the tuning nodes have settled. The curve rises with VTUNE, so the ends are the extremes.
 .include ../ip/qvco.sp
-.include mixer_load.sp
+.include mixer_quad.sp
 .include bdrv.sp
 .param tclk=25n tc0=5n ten=2n vtune_v=0.6 iref_a=50u
 .param t_en={tc0+ten} t_e1={tc0+tclk}
+
+* supplies
 VSUP vsup 0 {vdd}
 RSUP vsup vdd 0.5
 CDEC vdd 0 200p
 VBEN vben 0 {vdd}
+
+* control edges, reference and tuning voltage
 VENA ena 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd})
 VFST fst 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd} {t_e1} {vdd} {t_e1+100p} 0)
 VCEN cen 0 pwl(0 0 {t_e1} 0 {t_e1+100p} {vdd})
@@ -24,24 +25,25 @@ IREF vben iref pwl(0 0 {t_en} 0 {t_en+1n} {iref_a})
 RREF vben iref 10meg
 VTUN vtu 0 {vtune_v}
 RTUN vtu vtune 1k
+
 XQ vdd 0 iref vtune bias_en fast core_en ip in qp qn trip qvco
-XLIP ip vben 0 mixer_load
-XLIN in vben 0 mixer_load
-XLQP qp vben 0 mixer_load
-XLQN qn vben 0 mixer_load
+
+* loads
+XLI ip in vben 0 mixer_quad
+XLQ qp qn vben 0 mixer_quad
+
 .option method=gear reltol=1e-4
 .save v(ip) v(in)
-.tran 4p 62n
+.tran 4p 84n
 .control
 set num_threads=1
-* one wake per tuning voltage; each frequency is kept in a shell variable across the runs
 foreach vt 0.1 1.1
   alterparam vtune_v=$vt
   reset
   run
   let vd = v(ip)-v(in)
-  meas tran ta when vd=0 rise=1 td=50n
-  meas tran tb when vd=0 rise=11 td=50n
+  meas tran ta when vd=0 rise=1 td=80n
+  meas tran tb when vd=0 rise=11 td=80n
   let fr = 10/(tb-ta)/1e9
   set f_$vt = "$&fr"
   destroy all

@@ -114,10 +114,14 @@ def test_wake_post_record(tmp_path):
     p = wake_post(tmp_path, CASES / "wake_record.txt")
     assert p.returncode == 0, p.stderr
     out = dict(line.split(" = ") for line in p.stdout.splitlines())
-    # ENABLE at 2 ns, oscillation from 10 ns: locked 8 ns after ENABLE (within a cycle)
-    assert 8.0 <= float(out["t_locked_ns"]) <= 8.0 + 0.64
+    # ENABLE at 2 ns; Q at -60 deg until 13 ns, then -90: locked 11 ns after ENABLE (within a cycle)
+    assert 11.0 <= float(out["t_locked_ns"]) <= 11.0 + 0.33
     assert float(out["swing_i_vppd"]) == pytest.approx(0.9, abs=0.01)
     assert float(out["q_phase_deg"]) == pytest.approx(-90.0, abs=0.3)
+    # the third cycle after CORE_EN still carries the seeds' -60 deg
+    assert float(out["seed_phase_deg"]) == pytest.approx(-60.0, abs=0.5)
+    # about half of the five cycles from lock run 1% fast
+    assert float(out["freq_err_lock_pct"]) == pytest.approx(0.5, abs=0.1)
 
 
 def test_wake_post_missing_record(tmp_path):

@@ -61,20 +61,42 @@ if __name__ == "__main__":
     write("quad_i_small.txt", t, c)
     t, c = quad(-90.0, 1.0, 0.5)
     write("quad_q_small.txt", t, c)
-    # a wake record as benches/wake.sp writes it: ENABLE at 2 ns, oscillation from 10 ns, switch
-    # gates at 0.9 of the outputs
-    # and the same with Q leading I (+90 deg): never locked
+    # wake records as benches/wake.sp writes them: ENABLE at 2 ns, CORE_EN at 9.5 ns, oscillation
+    # from 10 ns, switch gates at 0.9 of the outputs. In wake_record.txt the seeds leave Q at
+    # -60 deg until 13 ns, then -90; the frequency is 1% high until 14 ns: lock at 13 ns, the
+    # third cycle after CORE_EN reads -60 deg, and the five cycles from lock read about 0.6% high.
+    # wake_unlocked.txt has Q leading I (+90 deg): never locked.
     for name, ph in (("wake_record.txt", -90.0), ("wake_unlocked.txt", 90.0)):
-        t, c = quad(ph, 1.0, 1.0, t_on=10e-9, t_end=24e-9)
+        t = np.arange(0.0, 24e-9, 10e-12)
+        f = np.where(t < 14e-9, 1.01 * F0, F0)
+        theta = 2 * np.pi * np.cumsum(f) * 10e-12
+        qph = np.radians(np.where((t < 13e-9) & (ph < 0), -60.0, ph))
+        on = (t >= 10e-9).astype(float)
+        i = 0.5 * np.sin(theta) * on
+        q = 0.5 * np.sin(theta + qph) * on
+        c = [0.55 + i / 2, 0.55 - i / 2, 0.55 + q / 2, 0.55 - q / 2]
         ena = np.where(t >= 2e-9, 1.2, 0.0)
-        names = ["time", "v(ena)", "v(ip)", "v(in)", "v(qp)", "v(qn)",
-                 "v(xlip.sg)", "v(xlin.sg)", "v(xlqp.sg)", "v(xlqn.sg)"]
+        core_en = np.where(t >= 9.5e-9, 1.2, 0.0)
+        names = ["time", "v(ena)", "v(core_en)", "v(ip)", "v(in)", "v(qp)", "v(qn)",
+                 "v(xli.sgp)", "v(xli.sgn)", "v(xlq.sgp)", "v(xlq.sgn)"]
         sg = [0.8 + 0.9 * (x - 0.55) for x in c]
-        data = np.column_stack([t, ena] + c + sg)
+        data = np.column_stack([t, ena, core_en] + c + sg)
         with open(HERE / name, "w") as fh:
             fh.write(" ".join(names) + "\n")
             for row in data:
                 fh.write(" ".join(f"{x:.10e}" for x in row) + "\n")
+    # cores bench records (45 ns): -90 deg, -100 deg (a core offset), and a phase that drifts
+    # linearly from -90 to -100 deg over the record
+    t, c = quad(-90.0, 1.0, 1.0, t_end=45e-9)
+    write("cores_m90.txt", t, c)
+    t, c = quad(-100.0, 1.0, 1.0, t_end=45e-9)
+    write("cores_m100.txt", t, c)
+    t = np.arange(0.0, 45e-9, 10e-12)
+    theta = 2 * np.pi * F0 * t
+    qph = np.radians(-90.0 - 10.0 * t / 45e-9)
+    i = 0.5 * np.sin(theta)
+    q = 0.5 * np.sin(theta + qph)
+    write("cores_drift.txt", t, [0.55 + i / 2, 0.55 - i / 2, 0.55 + q / 2, 0.55 - q / 2])
     # garbled: a row cut short and a word in the data
     lines = (HERE / "quad_m90.txt").read_text().splitlines()
     lines[40] = lines[40].split()[0] + " 0.5 0.5"
