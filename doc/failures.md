@@ -26,7 +26,7 @@ bench that showed them; all are schematic simulations (ngspice 45, IHP SG13G2 mo
   then the fixed MIM was sized before the varactor range was known. Fix: varactors of 5 x 56 um x
   0.5 um a side behind 3.75 pF, fixed 0.73 pF a side: f(0.1 V) 2.83 GHz, f(1.1 V) 3.48 GHz in the
   cores bench at tt.
-- **Quadrature lost where the varactors cross the knee of their C-V (open).** At fast_hot the wake
+- **Quadrature lost where the varactors cross the knee of their C-V (fixed by the three-group cores).** At fast_hot the wake
   bench locked at -91 deg, then drifted to -155 deg as VB_VAR rose to 1.00 V (VSG = VB_VAR - VTUNE
   = 0.4 V). Directed runs (benches/coupling.sp, bench bias) show the same at tt: VTUNE 0.35 V, or
   VTUNE 0.6 V with VB_VAR 1.0 V, drift to 0 deg; VTUNE 0.1, 0.6 and 1.1 V hold -90 deg; fast_hot
@@ -41,7 +41,7 @@ bench that showed them; all are schematic simulations (ngspice 45, IHP SG13G2 mo
   through it: no change (-67 to -8 deg). So the cause lies within each core (the varactors'
   nonlinearity at the knee acting on its own core, e.g. amplitude-to-phase conversion), not
   between the cores. Not fixed; listed in signoff/pending (function_corners, quadrature,
-  wake_late_enable, quadrature_over_vtune).
+  wake_late_enable, quadrature_over_vtune). The cores were rebuilt (below): three varactor bias groups a side whose knees lie 0.25 V apart, n-wells on VDD. One core's df/dA is then -62 to +2 MHz/Vppd over VTUNE 0.1 to 1.0 V at tt (benches/core1.sp), and the coupled cores hold -89.3 to -89.9 deg at VTUNE 0.1, 0.6 and 1.1 V at tt, slow_hot and fast_hot (benches/cores.sp).
 - **Frequency drifted 7% during wake.** The varactor nodes settled through 2 kohm + 3 kohm into about
   12 pF (tau ~40 ns) after VB_VAR came up. Fix: 0.5 kohm and 1.6 kohm (tau ~8 ns); VB_VAR's own
   settling (the bias block) remains.
@@ -49,13 +49,40 @@ bench that showed them; all are schematic simulations (ngspice 45, IHP SG13G2 mo
   common-source node and Cc (tried to turn the coupling's phase) unlocked the cores with a 10 fF
   offset. Not kept.
 
+- **Tank at 3.15 to 4.17 GHz, then at 2.56 to 2.84 GHz** on the first sizes of the three-group
+  cores (benches/core1.sp, tt). The varactors with their wells on VDD tune over more than twice the
+  range needed; then the added fixed MIM was sized from a wrong area (1.13 pF added where 0.59 pF
+  was meant). Fix: sizes taken from the simulated end points: 2.88 to 3.38 GHz for one core at tt.
+- **Tank swing 0.56 Vppd at 1.6 mA.** With three groups a side, six 1.6 kohm bias resistors loaded
+  each tank (about 1.7 kohm differential in parallel with the inductor's loss). Fix: R_var of
+  23 kohm, shorted by a small switch until CORE_EN so that the varactor nodes still settle with the
+  string before the cores start; the swing went to 1.1 to 1.55 Vppd.
+- **Lock range under 10 MHz at VTUNE 0.1 V at the hot corners (open).** The cores bench measured
+  10.1, 6.2 and 7.6 MHz at tt, slow_hot and fast_hot at VTUNE 0.1 V (13 to 14 MHz at 0.6 and
+  1.1 V at tt). The lock range follows the swing, which is lowest at the bottom of the tuning range
+  where the inverted varactors add loss. Attempts, each a cores bench run at the worst point:
+  (1) tail 2 mA (122 um at L = 1 um) and a fifth pair device a side: slow_hot 10.1 MHz, fast_hot
+  8.6 MHz; (2) Cc 4.5 pF, Ck larger or smaller, the keeper cut to one unit: fast_hot 8.4 to
+  8.8 MHz (a smaller Ck lowered it, to 4.6 to 7.2 MHz); (3) the string's taps 0.2 or 0.3 V apart:
+  fast_hot 8.4 and 8.8 MHz; (4) the tail at L = 0.5 um: slow_hot 9.7 MHz, no better. Kept: the
+  sizes of (1). Listed in signoff/pending.
+
 ## Seed (ip/qvco_seed.sp)
 
 - **Falling seed edges and a 116 ps Q delay.** Three inversions in the I path gave a falling edge;
   the delay cap made the Q path 116 ps late (T/4 is 77 to 80 ps). Fix: two stages on the I path
   and four on the Q path, a 6 fF delay cap: 94 ps at tt.
+- **Q seed half a period late at the slow corners.** The delay was inverter delay only: 148 ps at
+  slow_cold and slow_hot, where T/4 is 80 ps. Fix: the delay is an RC of rppd and cap_cmim (3 kohm,
+  26 fF) behind identical I and Q paths, so the gate delays cancel: 57 to 111 ps over the four
+  corners and the crossings (benches/seed.sp).
+- **The first RC seed leaked 152 nA at fast_hot.** sg13_lv off current at fast_hot is about
+  4.3 nA/um for a 0.13 um PMOS. Fix: 0.26 um output PMOS, a stacked footer under the pull-down:
+  16 to 23 nA.
+- **A gated output supply with a decoupling cap** sagged 0.13 V in power-down and crept back, so
+  the seed rose to 1.0 V slowly. Dropped.
 
-## Buffer (ip/qvco_buf.sp) and mixer load (benches/mixer_load.sp)
+## Buffer (ip/qvco_buf.sp) and mixer load (benches/mixer_quad.sp)
 
 - **Power-down leakage 594 nA a buffer at fast_hot** (budget 150 nA): the off sink leaks about
   10 nA/um and the follower, gate at VDD, supplies it. Fix: a PMOS header (60u/0.2u) on the
@@ -80,6 +107,15 @@ bench that showed them; all are schematic simulations (ngspice 45, IHP SG13G2 mo
   0.029 Vppd over 10 samples.
 - **Comparator tail at 0.03 V of VDS at slow_cold.** Fix: lower no-signal level and a wider pair;
   still in triode (0.08 V) there, with threshold and delay holding.
+- **Threshold at the settled swing.** Read on a 5 mV/ns ramp, the threshold was 0.72 to 0.75 Vppd,
+  about the settled swing at slow_hot; the earlier 0.87 Vppd had been read on a 32 mV/ns ramp,
+  which counts the detector's delay in. Fix: offset resistor 1.2 kohm (about 40 mV): a static
+  threshold of 0.435 to 0.451 Vppd at the four corners, read on a 1 mV/ns ramp.
+- **False TRIP at wake-up.** The buffer outputs rise from 0.03 V to their common mode about 7 ns
+  after ENABLE and kick both rectifier gates through the coupling caps; the rectifier output
+  drains only at about 45 mV/ns. With inputs rising 15 ns after the bias, TRIP rose for 5 ns.
+  Fix: a blanking timer (a current of IU/8 into 63 fF) holds the output low until about 35 ns
+  after NB_DET rises.
 
 ## Bias (ip/qvco_bias.sp)
 
@@ -108,3 +144,11 @@ bench that showed them; all are schematic simulations (ngspice 45, IHP SG13G2 mo
   second). Fix: `--out` for each run.
 - `signoff sim ... --corner tt` also ran the ten mismatch samples (three at a time), since the
   locked rows ask for them. Fix: `--samples 0` while designing (the Makefile's targets pass it).
+- **`$core.$node` in a .control loop** reads the variable `core.` (ngspice takes the dot into the
+  name). Fix: the loop runs over node names only, with the instance path written out.
+- **`wrdata $inputdir/wave_$d.txt` wrote `wave_`**: ngspice read the variable `d.txt`. Fix: no
+  extension after a variable.
+- **`meas` prints its own `name = value` lines**, which signoff then judges as figures. Fix in the
+  newer decks: results computed with vectors, or `meas` output sent to /dev/null.
+- **A vector made by `let` after the first analysis vanished at the next one**: it belongs to that
+  analysis's plot. Fix: make the vectors that span analyses before the first one.
