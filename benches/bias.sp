@@ -6,6 +6,7 @@
 * CORE_EN the far side of Cc (the other core's common-source node) steps 0.85 -> 0.6 V in 0.3 ns.
 * X2 (late ENABLE): the same edge 10 ns after BIAS_EN. Final values are read at the end (2.5 us),
 * after the R_f C_f filter (~0.4 us) has relaxed.
+
 .include ../ip/qvco_bias.sp
 
 .param T0=2n te1=25n te2=12n
@@ -52,18 +53,27 @@ XT DR TG S 0 sg13_lv_nmos w=72u l=0.5u ng=36
 XS S CE 0 0 sg13_lv_nmos w=60u l=0.13u ng=12
 XK DR NB 0 0 sg13_lv_nmos w=2u l=0.5u
 .ends
-.subckt varload VB
-* one core's varactor-bias network: ~2 kohm into 2 pF, then four ~3 kohm into ~4 pF
-XR0 VB C0 0 rppd w=0.5u l=4u
-XC0 C0 0 cap_cmim w=36u l=36u
-XR1 C0 A1 0 rppd w=0.5u l=6u
-XC1 A1 0 cap_cmim w=51.6u l=51.6u
-XR2 C0 A2 0 rppd w=0.5u l=6u
-XC2 A2 0 cap_cmim w=51.6u l=51.6u
-XR3 C0 A3 0 rppd w=0.5u l=6u
-XC3 A3 0 cap_cmim w=51.6u l=51.6u
-XR4 C0 A4 0 rppd w=0.5u l=6u
-XC4 A4 0 cap_cmim w=51.6u l=51.6u
+.subckt varload VB VT
+* one core's varactor bias: string VB - 2k - T2 - 2k - T3 - 3.2k - VSS; each tap carries 2 pF
+* and feeds two varactor nodes through 2 kohm, each node 2 pF to the tank (VT)
+XR1 VB T2 0 rppd w=0.5u l=3.9u
+XR2 T2 T3 0 rppd w=0.5u l=3.9u
+XR3 T3 0 0 rppd w=0.5u l=6.2u
+XC1 VB 0 cap_cmim w=36u l=36u
+XC2 T2 0 cap_cmim w=36u l=36u
+XC3 T3 0 cap_cmim w=36u l=36u
+XRA1 VB A1 0 rppd w=0.5u l=3.9u
+XRA2 VB A2 0 rppd w=0.5u l=3.9u
+XRB1 T2 B1 0 rppd w=0.5u l=3.9u
+XRB2 T2 B2 0 rppd w=0.5u l=3.9u
+XRC1 T3 C1 0 rppd w=0.5u l=3.9u
+XRC2 T3 C2 0 rppd w=0.5u l=3.9u
+XCA1 A1 VT cap_cmim w=36u l=36u
+XCA2 A2 VT cap_cmim w=36u l=36u
+XCB1 B1 VT cap_cmim w=36u l=36u
+XCB2 B2 VT cap_cmim w=36u l=36u
+XCC1 C1 VT cap_cmim w=36u l=36u
+XCC2 C2 VT cap_cmim w=36u l=36u
 .ends
 
 XLI1 nti1 tgi1 dr1 cs1 ce1 tailload
@@ -82,15 +92,17 @@ XB2D bod nbb2 0 0 sg13_lv_nmos w=48u l=0.5u ng=24
 * detector sources: 4 units
 XD1 dtd nbd1 0 0 sg13_lv_nmos w=8u l=0.5u ng=4
 XD2 dtd nbd2 0 0 sg13_lv_nmos w=8u l=0.5u ng=4
-* varactor-bias network, both cores
-XV1I vbv1 varload
-XV1Q vbv1 varload
-XV2I vbv2 varload
-XV2Q vbv2 varload
+* varactor-bias network, both cores (X1's on its own ammeter: ibias_ua leaves its current out)
+VLD1 vbv1 vbl1 0
+XV1I vbl1 vdd varload
+XV1Q vbl1 vdd varload
+XV2I vbv2 vdd varload
+XV2Q vbv2 vdd varload
 
 .option method=gear reltol=1e-4
 .save v(nti1) v(ntq1) v(nbb1) v(nbd1) v(vbv1) v(tgi1) v(tgq1) v(tgi2) v(vbv2)
-.save i(VM1) i(VDR1) i(VBS1)
+.save v(xv2i.a1) v(xv2i.b1) v(xv2i.c1)
+.save i(VM1) i(VDR1) i(VBS1) i(VLD1)
 
 .control
 set num_threads=1
@@ -139,10 +151,36 @@ let tg_err_e1_pct_late = 100*(v(tgi2)[kE2]/fgi2 - 1)
 let tg_err_e1p5_pct_late = 100*(v(tgi2)[kE2 + 100]/fgi2 - 1)
 let vb_var_err_pct_late = 100*(v(vbv2)[kE2]/fvb2 - 1)
 * ---- steady state (last 100 ns) and power-down (before T0, IREF off) currents ----
+* ---- VB_VAR into the varactor network: error 10 ns after BIAS_EN (X2, at its edge), worst
+* varactor node then, and the largest move within 30 ns after FAST falls (both benches) ----
+let fa = mean(v(xv2i.a1)[kf,kend])
+let fb = mean(v(xv2i.b1)[kf,kend])
+let fc = mean(v(xv2i.c1)[kf,kend])
+let vbvar_v = fvb
+let vbvar_err10_pct = 100*(v(vbv2)[kE2]/fvb2 - 1)
+let ea = 100*(v(xv2i.a1)[kE2]/fa - 1)
+let eb = 100*(v(xv2i.b1)[kE2]/fb - 1)
+let ec = 100*(v(xv2i.c1)[kE2]/fc - 1)
+let vtap_err10_pct = ea
+if abs(eb) > abs(vtap_err10_pct)
+  let vtap_err10_pct = eb
+end
+if abs(ec) > abs(vtap_err10_pct)
+  let vtap_err10_pct = ec
+end
+let kq = kE2 + 600
+let kick2 = 100*vecmax(abs(v(vbv2)[kE2,kq] - v(vbv2)[kE2]))/fvb2
+let kq = kE1 + 600
+let kick1 = 100*vecmax(abs(v(vbv1)[kE1,kq] - v(vbv1)[kE1]))/fvb
+let vbvar_kick_pct = kick1
+if kick2 > kick1
+  let vbvar_kick_pct = kick2
+end
 let k5 = kend - 2000
 let i_tail_ma = -1e3*mean(i(VDR1)[k5,kend])
 let i_buf_ma = -1e3*mean(i(VBS1)[k5,kend])
-let ibias_ua = 1e6*mean(i(VM1)[k5,kend])
+let ivbvar_ua = 1e6*mean(i(VLD1)[k5,kend])
+let ibias_ua = 1e6*mean(i(VM1)[k5,kend]) - ivbvar_ua
 let k6 = 0.2e-9/dt
 let k7 = 1.8e-9/dt
 let ipd_na = 1e9*mean(i(VM1)[k6,k7])
@@ -162,9 +200,14 @@ echo "vb_var_hold_pct = $&vb_var_hold_pct"
 echo "i_tail_ma = $&i_tail_ma"
 echo "i_buf_ma = $&i_buf_ma"
 echo "ibias_ua = $&ibias_ua"
+echo "ivbvar_ua = $&ivbvar_ua"
 echo "ipd_na = $&ipd_na"
 echo "tg_err_e1_pct_late = $&tg_err_e1_pct_late"
 echo "tg_err_e1p5_pct_late = $&tg_err_e1p5_pct_late"
 echo "vb_var_err_pct_late = $&vb_var_err_pct_late"
+echo "vbvar_v = $&vbvar_v"
+echo "vbvar_err10_pct = $&vbvar_err10_pct"
+echo "vtap_err10_pct = $&vtap_err10_pct"
+echo "vbvar_kick_pct = $&vbvar_kick_pct"
 .endc
 .end

@@ -5,9 +5,10 @@
 *           NB_TAIL_I/Q = VFT through R_f (50 kohm) into C_f (~6 pF MOS each): pole ~0.5 MHz
 *   NB_BUF  buffer/detector sink reference: bare unit diode (+3 pF MOS); NB_DET = NB_BUF
 *           through 10 kohm
-*   VB_VAR  PMOS flipped voltage follower from A = I*R (level-shifted by an NMOS follower and
-*           back): ~0.9 V, not following VDD, ~10-20 ohm out, so the cores' ~20 pF varactor-bias
-*           network (0.43 mA at 20 ns) charges without moving it much
+*   VB_VAR  PMOS flipped voltage follower (own subcircuit qvco_vbvar): VB_VAR = I*R + VSG of
+*           the follower, ~0.92 V; it still moves ~0.3 V per volt of VDD (the follower's well
+*           sits at VDD). During the drive phase D a matched second follower and a 4x shunt
+*           device charge the cores' varactor-bias network (24 pC)
 * Wake-up (R2, R9): during the drive phase D an 8-unit FAST line (GPF, from VGT) feeds wide
 * diodes at the unit's density: 24 units on each NB_TAIL (~1 ns recovery from the CORE_EN kick)
 * and 12 on NB_BUF; they charge the nets and hold them stiff. D starts with FAST and ends ~3.5 ns
@@ -18,13 +19,13 @@
 * slow_cold): at the release the diodes' source switches (DA) open and the FAST line is pulled
 * to VDD (DP) on the same inverter stage, so copy and diode stop together. M1F's gate TG opens on
 * the same edge and its drain switch one stage later, so little of the release reaches VGT; the
-* VB_VAR mirrors take VGT through a 2 ns RC as well. A shared head switch (FAST) and an equal-drop
+* VB_VAR mirrors take VGT through a 0.5 ns RC as well. A shared head switch (FAST) and an equal-drop
 * steady head (SS) keep the FAST line and the steady line VP at the same VSD.
 * Power-down (BIAS_EN = 0): IREF path open, PMOS lines at VDD, outputs at VSS; every NMOS mirror
 * whose drain goes to VDD is stacked with an off switch (long-L NMOS leaks 13 nA/um at fast_hot,
 * an l=0.13u one 1.9 nA/um), PMOS copies are stacked with their head switches, logic PMOS that
-* only act at wake-up are small with l=0.18u. Measured 169 nA at fast_hot (4 nA tt), 60 nA of it
-* the FAST copies' own off current through their head switch.
+* only act at wake-up are small with l=0.18u. Measured 216 nA at fast_hot (5 nA tt): 61 nA the
+* FAST copies' own off current through their head switch, 73 nA the VB_VAR shunt devices.
 *
 * Ports
 *   VDD       supply, 1.08 to 1.32 V
@@ -38,10 +39,10 @@
 *   NB_TAIL_Q out  same, core Q (own filter)
 *   NB_BUF    out  buffer sink gate bias: unit NMOS diode at 50 uA (0.556 V tt); 0 V off
 *   NB_DET    out  detector source gate bias: NB_BUF through 10 kohm; 0 V off
-*   VB_VAR    out  varactor S/D/well bias 0.92 V tt (0.85 slow_cold, 1.00 fast_hot, 0.91 slow_hot);
-*                  drives ~20 pF behind 1 kohm; 0 V off
-* Active current from VDD: 0.42 mA tt (+50 uA IREF): steady lines 0.15 mA, VB_VAR driver 0.25 mA
-* (150 uA of it the follower's bias, set by its range at fast_hot); during D ~3.3 mA for < 30 ns.
+*   VB_VAR    out  varactor S/D/well bias 0.922 V tt (0.915 slow_cold, 0.914 slow_hot, 0.939
+*                  fast_hot); drives the cores' rppd strings (0.25 mA, 24 pC); 0 V off
+* Active current from VDD, less what VB_VAR delivers to its load: 0.45 mA tt (+50 uA IREF):
+* steady lines 0.15 mA, VB_VAR driver 0.3 mA; during D ~3.3 mA plus the network's charge.
 .subckt qvco_bias VDD VSS IREF BIAS_EN FAST NB_TAIL_I NB_TAIL_Q NB_BUF NB_DET VB_VAR
 
 * ---- logic: the block's own inverters (every digital input buffered locally); small widths:
@@ -141,33 +142,57 @@ XPDB NB_BUF ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u       ; power-down pull-down
 XRD NB_BUF NB_DET VSS rppd w=0.5u l=19u                   ; 10 kohm: isolates detector kicks from the buffer sinks
 XPDD NB_DET ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u       ; power-down pull-down
 
-* ---- varactor bias VB_VAR: A = I*R (25 uA into rppd: does not follow VDD; nothing else loads
-* A). An NMOS follower M3 shifts A down to G, and a PMOS flipped voltage follower shifts back up:
-* VB_VAR = A - VGS3 + VSG4. M4's current (150 uA) is fixed by its drain sink; the shunt device
-* M5 sources what the load takes (0.43 mA at 20 ns): out ~ 1/(gm4 ro4 gm5). M5 has only
-* VDD - VB_VAR across it at slow_cold, and at fast_hot its quiescent VSG must keep X (M4's drain)
-* below VB_VAR - VDSAT: that sets the 150 uA. The reference line VPV is wide (VDSAT ~0.1 V).
-* In power-down G is at VDD (M4 off); at wake-up the 50 uA sink brings it down in ~2 ns ----
-XRVG VGT VGTV VSS rppd w=0.5u l=19u                       ; 10 kohm into VB_VAR's mirror gates (~0.2 pF): ~2 ns low-pass
-*                                                           ; keeps the drive release's edges on VGT out of A and VB_VAR
-XM2 M2D VGTV VSS VSS sg13_lv_nmos w=1u l=0.5u             ; half unit: 25 uA into VPV
-XS2 VPV EN M2D VSS sg13_lv_nmos w=1u l=0.13u              ; stacks M2's leakage when VPV is pulled up
-XMPV0 VPV VPV VDD VDD sg13_lv_pmos w=16u l=0.3u ng=4      ; wide PMOS diode: VSG ~0.45 V
-XPUV VPV EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u           ; power-down: line to VDD
-XMPV AS VPV VDD VDD sg13_lv_pmos w=16u l=0.3u ng=4        ; 1:1 copy: 25 uA into A
-XSPV A ENB AS VDD sg13_lv_pmos w=4u l=0.13u               ; static drain switch: stacks its leakage (~3 mV on)
-XRV A VSS VSS rppd w=0.5u l=53u                           ; ~27 kohm: 23 uA -> ~0.63 V at A
-XM3 VDD A G VSS sg13_lv_nmos w=4u l=0.5u ng=2             ; NMOS follower: G = A - VGS (no current from A)
-XM3S M3D VGTV VSS VSS sg13_lv_nmos w=2u l=0.5u             ; unit: 50 uA out of G
-XS3 G EN M3D VSS sg13_lv_nmos w=2u l=0.13u                ; stacks its leakage when G is pulled up
-XPUGV G EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u            ; power-down: G to VDD (M4 off)
-XM4 X G VB_VAR VDD sg13_lv_pmos w=36u l=0.8u ng=6         ; follower at 150 uA, moderate inversion (tracks M3); l=0.8u: its
-*                                                           ; VSG moves ~1% as X follows the load; G ~0.35 pF
-XM4S M4SD VGTV VSS VSS sg13_lv_nmos w=12u l=1u ng=6        ; ~150 uA fixed in the follower; l=1u, half the density: stays
-*                                                           ; saturated with X down to ~0.12 V (heavy load at slow_cold)
-XS4 X EN M4SD VSS sg13_lv_nmos w=4u l=0.13u               ; stacks its leakage when X is pulled up (~10 mV on)
-XM5 VB_VAR X VDD VDD sg13_lv_pmos w=40u l=0.3u ng=10      ; shunt source: 0.6 mA at VSD 0.2 V (slow_cold); wider helps the
-*                                                           ; slow corners, narrower fast_hot (X near VB_VAR: M4 leaves saturation)
-XPUX X EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u             ; power-down: X to VDD (M5 off)
-XPDV VB_VAR ENB VSS VSS sg13_lv_nmos w=1u l=0.13u         ; power-down pull-down
+* ---- varactor bias VB_VAR (qvco_vbvar below). X is passed twice, so that benches/vbloop.sp can
+* break the follower's loop between M4's drain and M5's gate ----
+XRVG VGT VGTV VSS rppd w=0.5u l=4.8u                      ; 2.5 kohm into the VB_VAR mirror gates: ~0.5 ns
+*                                                           ; (10 kohm let VB_VAR's reference settle too late)
+XVB VDD VSS VGTV GNF DC DB EN ENB X X VB_VAR qvco_vbvar
 .ends qvco_bias
+
+* VB_VAR = I*R + VSG4. A 50 uA copy flows through R into a unit diode; the unit follower M3 (unit
+* sink) takes the diode's VGS back off, so G = I*R and a late VGT moves the level about 3:1,
+* not 10:1 as a bare I*R would. M4 senses VB_VAR from G, M5 shunts the load current in from VDD.
+* During the drive phase D (GNF = VGT, DC = 1) M4B (2x M4 at M4's density, own 300 uA sink)
+* pulls X down fast without moving the level, and M5B (4x M5) adds the drive the network needs
+* at the slow corners; M5B's head gate rises slowly after D, so it fades out.
+* Power-down: G and X at VDD (M4, M5 off), VB_VAR at VSS, M5B stacked under its head switch.
+.subckt qvco_vbvar VDD VSS VGTV GNF DC DB EN ENB X XG VB_VAR
+
+* level branch: A = I*R + VGS(MD), G = A - VGS(M3) = I*R
+XM2 M2D VGTV VSS VSS sg13_lv_nmos w=2u l=0.5u             ; unit copy: 50 uA
+XS2 VPV EN M2D VSS sg13_lv_nmos w=2u l=0.13u
+XMPV0 VPV VPV VDD VDD sg13_lv_pmos w=16u l=0.3u ng=4      ; wide PMOS diode: VSG ~0.45 V
+XPUV VPV EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMPV AS VPV VDD VDD sg13_lv_pmos w=16u l=0.3u ng=4        ; 1:1 copy into A
+XSPV A ENB AS VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XRV A AD VSS rppd w=0.5u l=3u                             ; ~1.6 kohm, 80 mV: sets the level (0.92 V tt); +-10% of
+*                                                           ; a small I*R offsets the follower's own spread
+XMD AD AD VSS VSS sg13_lv_nmos w=2u l=0.5u                ; unit diode: cancels M3's VGS (same density)
+XM3 VDD A G VSS sg13_lv_nmos w=2u l=0.5u                  ; unit follower: low-impedance G
+XM3S M3D VGTV VSS VSS sg13_lv_nmos w=2u l=0.5u            ; unit sink: 50 uA
+XS3 G EN M3D VSS sg13_lv_nmos w=2u l=0.13u
+XPUGV G EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+
+* follower and shunt
+XM4 X G VB_VAR VDD sg13_lv_pmos w=12u l=0.3u ng=2         ; 150 uA, VSG ~0.79 V; small gate (~40 fF) so that G
+*                                                           ; comes down from VDD in ~3 ns at wake-up
+XM4S M4SD VGTV VSS VSS sg13_lv_nmos w=12u l=1u ng=6       ; ~150 uA; l=1u stays saturated with X down to ~0.12 V
+XS4 X EN M4SD VSS sg13_lv_nmos w=4u l=0.13u
+XM5 VB_VAR XG VDD VDD sg13_lv_pmos w=40u l=0.3u ng=10     ; 0.4 mA at VSD 0.18 V (slow_cold); no wider: at fast_hot
+*                                                           ; X must stay 0.2 V below VB_VAR for M4
+XCM X VB_VAR cap_cmim w=20u l=20u                         ; Miller ~0.6 pF: 64 deg margin at tt into the 4 pF network
+XPUX X EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XPDV VB_VAR ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* drive phase D
+XM4B XB G VB_VAR VDD sg13_lv_pmos w=24u l=0.3u ng=4       ; 2x M4 at 2x its current: same VSG, so D keeps the level
+XM4BS M4BD GNF VSS VSS sg13_lv_nmos w=12u l=0.5u ng=6     ; 6 units from the FAST line's gate: 300 uA
+XS4BS XB DC M4BD VSS sg13_lv_nmos w=4u l=0.13u
+XS4B X DC XB VSS sg13_lv_nmos w=4u l=0.13u                ; transmission gate: X is up to 0.8 V at fast_hot
+XS4BP X DB XB VDD sg13_lv_pmos w=4u l=0.13u
+XM5B VB_VAR XG SB VDD sg13_lv_pmos w=160u l=0.3u ng=20    ; 4x M5: the network draws 1 to 3 mA in the first ns
+XHB SB HG VDD VDD sg13_lv_pmos w=200u l=0.3u ng=20        ; head switch; l=0.3u: stacked off-current 35 nA at
+*                                                           ; fast_hot (l=0.13u: 140 nA)
+XHGP HG DC VDD VDD sg13_lv_pmos w=0.5u l=2u               ; weak pull-up: HB turns off over ~8 ns after D
+XHGN HG DC VSS VSS sg13_lv_nmos w=2u l=0.13u
+.ends qvco_vbvar

@@ -63,12 +63,12 @@ XRN2 B2 VN2 VSS rppd w=0.5u l=44u
 XRN3 B3 VN3 VSS rppd w=0.5u l=44u
 
 * Short R_var until CORE_EN so the varactor nodes settle with the string, then leave them on R_var.
-XSP1 VB_VAR ENS VP1 VDD sg13_lv_pmos w=1u l=0.13u
-XSP2 B2 ENS VP2 VDD sg13_lv_pmos w=1u l=0.13u
-XSP3 B3 ENN VP3 VSS sg13_lv_nmos w=1u l=0.13u
-XSN1 VB_VAR ENS VN1 VDD sg13_lv_pmos w=1u l=0.13u
-XSN2 B2 ENS VN2 VDD sg13_lv_pmos w=1u l=0.13u
-XSN3 B3 ENN VN3 VSS sg13_lv_nmos w=1u l=0.13u
+XSP1 VB_VAR ENS VP1 VDD sg13_lv_pmos w=6u l=0.13u ng=2
+XSP2 B2 ENS VP2 VDD sg13_lv_pmos w=6u l=0.13u ng=2
+XSP3 B3 ENN VP3 VSS sg13_lv_nmos w=3u l=0.13u
+XSN1 VB_VAR ENS VN1 VDD sg13_lv_pmos w=6u l=0.13u ng=2
+XSN2 B2 ENS VN2 VDD sg13_lv_pmos w=6u l=0.13u ng=2
+XSN3 B3 ENN VN3 VSS sg13_lv_nmos w=3u l=0.13u
 
 * fixed tank capacitance
 XCFP TP VSS cap_cmim w=27.5u l=27.5u
