@@ -121,3 +121,110 @@ what that run showed or that it has not been run yet. Runs are schematic ngspice
        corner): locked 25.0, 46.4 and 49.8 ns after ENABLE at tt, slow_cold and slow_hot, with the
        tail gate 4.1 to 5.0% low at the CORE_EN edge; not locked at fast_hot, where the nominal
        wake fails too (the varactor C-V knee, doc/failures.md). Listed in signoff/pending.
+
+Second review: the landed macro, and the revised plan
+-----------------------------------------------------
+
+A reading of the landed macro with simulations (S1 to S8) and a reading of the revised plan by
+hand (T1 to T5). The figures in the last column are schematic runs through ``signoff sim``;
+``cores`` is benches/cores.sp (the two cores with their tanks, both tails from one bench
+reference, a 3 fF offset on core Q for the lock range), ``core1`` is benches/core1.sp (one core),
+and the sign-off rows are those of signoff/qvco.toml, whose CI figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run, and its state
+   * - S1
+     - blocker
+     - Quadrature lost wherever one core's df/dA is positive (VTUNE 0.35 to 0.5 V at tt,
+       fast_hot at 0.6 V).
+     - One core subcircuit instantiated twice; three varactor bias groups a side from a 1 kohm
+       rppd string 0.25 V apart below VB_VAR; n-wells on VDD; varactors at L = 1 um, two
+       instances a group; Cc 3 pF.
+     - ``make dfda``: one core's df/dA from -62 to +2 MHz/Vppd over VTUNE 0.1 to 1.0 V at tt and
+       -2.6 MHz/Vppd at VTUNE 0.1 V at fast_hot (core1). Rows cores_quadrature and cores_drift at
+       VTUNE 0.1, 0.5 and 1.1 V at every corner; ``make vtune`` for the whole range.
+   * - S2
+     - blocker
+     - The coupling alone gives about 2 MHz of lock range; mismatch spread the phase with sigma
+       2 to 4.5 deg.
+     - Tail 2 mA at L = 1 um (3.9 times the area), varactors at L = 1 um, the string in 2 um wide
+       rppd, Cc 3 pF. The common-source nodes are held near 0.7 V by a 0.2 mA keeper, and the bias
+       drive phase lasts about 10 ns past the CORE_EN edge, so that the edge's pull through Cc is
+       restored at either ENABLE timing.
+     - Cores at tt, VTUNE 0.6 V, ten fixed-seed samples: -91.5 to -88.1 deg, sigma 1.16 deg.
+       quadrature_mismatch (ten wake samples) in CI; ``make quad`` (50 samples at VTUNE 0.2, 0.4,
+       0.6 V, ten at slow_hot) not run in this change.
+   * - S3
+     - blocker
+     - The Q seed's delay was an inverter delay, half a period late at the slow corners.
+     - The Q delay is an RC of rppd and cap_cmim behind identical I and Q paths; an identical seed
+       cap on all four tank nodes.
+     - benches/seed.sp: 57 to 111 ps over the four corners and the four crossings (T/4 = 80 ps,
+       window 40 to 119 ps). Row seed_phase: the phase two cycles after the seeds at every corner.
+   * - S4
+     - major
+     - The LO sweeps 10% during wake-up.
+     - The varactor nodes are tied to their taps by switches until CORE_EN, then hang on 6 kohm;
+       the tuning node has its own 300 ohm and 5 pF a core.
+     - Row freq_at_lock (0.5%). The cores alone (ideal VB_VAR) are within 0.2% 10 ns after
+       CORE_EN. In the macro the error comes from VB_VAR's step at the end of the drive phase.
+   * - S5
+     - major
+     - The wake ran at VTUNE 0.6 V only.
+     - Wake rows at both ends of the tuning range.
+     - Rows wake_vtune_ends and quadrature_vtune_ends (VTUNE 0.1 and 1.1 V, every corner).
+   * - S6
+     - major
+     - The detector's threshold was read on a fast ramp and sat at the slow_hot swing.
+     - Static threshold 0.44 Vppd; a blanking timer holds TRIP low about 35 ns after the bias
+       starts.
+     - benches/det.sp: 0.435 to 0.451 Vppd at the four corners, sigma 0.042 Vppd over ten
+       samples. Row det_threshold (0.28 to 0.57 Vppd: three sigma from 0.15 and from 0.70 Vppd).
+   * - S7
+     - minor
+     - The bench load drove its partner switches from a behavioural mirror; device_stress ran at
+       VTUNE 0.6 V only.
+     - Two real switching quads (benches/mixer_quad.sp), one per phase pair; device_stress at
+       VTUNE 0.1 and 0.6 V.
+     - wake, tune, pd and buf benches; row device_stress.
+   * - S8
+     - minor
+     - The VB_VAR follower's loop stability was not shown.
+     - Miller compensation; a drive-phase follower and shunt for the wake-up charge.
+     - benches/vbloop.sp (Tian's method): phase margin 64.8, 71.8, 86.6 and 88.8 deg steady and
+       57.6, 51.6, 59.3 and 87.8 deg in the drive phase at tt, slow_cold, slow_hot and fast_hot.
+       Rows vbvar_loop and vbvar_loop_drive.
+   * - T1
+     - blocker
+     - A df/dA bound alone does not bound the pull-in; the lock range needs a floor of 10 MHz.
+     - As S1 and S2.
+     - Row cores_lock_range (10 MHz) at VTUNE 0.1, 0.5 and 1.1 V at every corner. Met at tt; at
+       VTUNE 0.1 V the hot corners give 8.8 to 9.4 MHz (four attempts in doc/failures.md): open.
+   * - T2
+     - blocker
+     - ENABLE late in the cycle leaves the bias too little time.
+     - ENABLE arrives at most 15 ns after the edge (a line of the datasheet and, with the
+       sequencer, of its SDC).
+     - Row wake_late_enable at every corner.
+   * - T3
+     - blocker
+     - Unequal seed elements load the cores unequally.
+     - An identical 75 fF seed cap on all four tank nodes, the idle two to VSS.
+     - seed_phase and the quadrature rows.
+   * - T4
+     - major
+     - A sigma of 1.3 deg does not close the 4 deg budget.
+     - Aim at 1.1 deg; tail area, lock range.
+     - quadrature_mismatch in CI; the cores' own sigma at VTUNE 0.6 V is 1.16 deg (above).
+   * - T5
+     - major
+     - The plan's CI adds to about 220 CPU-minutes.
+     - Long sweeps are make targets (vtune, dfda, quad, crossings); faults aim at the pd bench.
+     - CI's wall time in the README.

@@ -1,81 +1,36 @@
-* qvco_bias: bias block of the power-gated quadrature LO (stopstart_qvco).
-* A 50 uA reference into a unit NMOS diode (VGT) is copied by NMOS->PMOS mirrors into output
-* diodes at the unit's current density (unit: sg13_lv_nmos w=2u l=0.5u at 50 uA):
-*   VFT     tail reference: unit diode over 1/36 of the tail's series switch (same drop);
-*           NB_TAIL_I/Q = VFT through R_f (50 kohm) into C_f (~6 pF MOS each): pole ~0.5 MHz
-*   NB_BUF  buffer/detector sink reference: bare unit diode (+3 pF MOS); NB_DET = NB_BUF
-*           through 10 kohm
-*   VB_VAR  PMOS flipped voltage follower (own subcircuit qvco_vbvar): VB_VAR = I*R + VSG of
-*           the follower, ~0.92 V; it still moves ~0.3 V per volt of VDD (the follower's well
-*           sits at VDD). During the drive phase D a matched second follower and a 4x shunt
-*           device charge the cores' varactor-bias network (24 pC)
-* Wake-up (R2, R9): during the drive phase D an 8-unit FAST line (GPF, from VGT) feeds wide
-* diodes at the unit's density: 24 units on each NB_TAIL (~1 ns recovery from the CORE_EN kick)
-* and 12 on NB_BUF; they charge the nets and hold them stiff. D starts with FAST and ends ~3.5 ns
-* after FAST falls (the falling edge delayed in the block's own chain: a 12 uA copy of the
-* reference charging ~50 fF to the inverter threshold), so the 0.1-0.3 pC that the CORE_EN edge
-* pulls through R_b is restored before the drive lets go. The wide diodes hang on their nets
-* permanently and are switched at the rails only (a mid-rail switch at 0.6 V is off at
-* slow_cold): at the release the diodes' source switches (DA) open and the FAST line is pulled
-* to VDD (DP) on the same inverter stage, so copy and diode stop together. M1F's gate TG opens on
-* the same edge and its drain switch one stage later, so little of the release reaches VGT; the
-* VB_VAR mirrors take VGT through a 0.5 ns RC as well. A shared head switch (FAST) and an equal-drop
-* steady head (SS) keep the FAST line and the steady line VP at the same VSD.
-* Power-down (BIAS_EN = 0): IREF path open, PMOS lines at VDD, outputs at VSS; every NMOS mirror
-* whose drain goes to VDD is stacked with an off switch (long-L NMOS leaks 13 nA/um at fast_hot,
-* an l=0.13u one 1.9 nA/um), PMOS copies are stacked with their head switches, logic PMOS that
-* only act at wake-up are small with l=0.18u. Measured 216 nA at fast_hot (5 nA tt): 61 nA the
-* FAST copies' own off current through their head switch, 73 nA the VB_VAR shunt devices.
-*
-* Ports
-*   VDD       supply, 1.08 to 1.32 V
-*   VSS       ground
-*   IREF      in   50 uA reference current sunk from VDD (node ~0.6 V when on; open when off)
-*   BIAS_EN   in   logic 0/VDD: 1 = bias on
-*   FAST      in   logic 0/VDD: 1 = pre-charge (from BIAS_EN rise to the CORE_EN edge)
-*   NB_TAIL_I out  tail gate bias, core I: unit diode + switch replica (0.578 V tt, 0.543 to
-*                  0.619 V over corners), filtered; 0 V off (load: 37 unit gates, 36 of them
-*                  behind ~300 ohm and 1 pF Cc)
-*   NB_TAIL_Q out  same, core Q (own filter)
-*   NB_BUF    out  buffer sink gate bias: unit NMOS diode at 50 uA (0.556 V tt); 0 V off
-*   NB_DET    out  detector source gate bias: NB_BUF through 10 kohm; 0 V off
-*   VB_VAR    out  varactor S/D/well bias 0.922 V tt (0.915 slow_cold, 0.914 slow_hot, 0.939
-*                  fast_hot); drives the cores' rppd strings (0.25 mA, 24 pC); 0 V off
-* Active current from VDD, less what VB_VAR delivers to its load: 0.45 mA tt (+50 uA IREF):
-* steady lines 0.15 mA, VB_VAR driver 0.3 mA; during D ~3.3 mA plus the network's charge.
+* QVCO bias
 .subckt qvco_bias VDD VSS IREF BIAS_EN FAST NB_TAIL_I NB_TAIL_Q NB_BUF NB_DET VB_VAR
 
-* ---- logic: the block's own inverters (every digital input buffered locally); small widths:
-* each inverter leaks from its off device in power-down ----
+* logic inputs, buffered locally
 XI1P ENB BIAS_EN VDD VDD sg13_lv_pmos w=2u l=0.13u        ; ENB: pull-downs, IREF TG, static switches
-XI1N ENB BIAS_EN VSS VSS sg13_lv_nmos w=1u l=0.13u   ; NMOS of this inverter: half the PMOS width for about equal edges
+XI1N ENB BIAS_EN VSS VSS sg13_lv_nmos w=1u l=0.13u
 XI2P EN ENB VDD VDD sg13_lv_pmos w=2u l=0.18u             ; EN: ~20 um of switch gates; l=0.18u: off in power-down, leaks 1/3
-XI2N EN ENB VSS VSS sg13_lv_nmos w=2u l=0.13u   ; NMOS of this inverter
+XI2N EN ENB VSS VSS sg13_lv_nmos w=2u l=0.13u
 XI3P FX FAST VDD VDD sg13_lv_pmos w=1u l=0.13u            ; first stage: small load on the FAST line
-XI3N FX FAST VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; NMOS of this inverter: half the PMOS width for about equal edges
+XI3N FX FAST VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XI4P FF FX VDD VDD sg13_lv_pmos w=1u l=0.18u              ; FF = FAST buffered: resets the delay cap
-XI4N FF FX VSS VSS sg13_lv_nmos w=1u l=0.13u   ; NMOS of this inverter
-* drive-phase delay: DLY is held at VSS while FAST, and charged by ~12 uA (a quarter copy of VP)
-* when FAST falls: it crosses the inverter threshold (~VDD/2) ~3.5 ns later (tt). Current from IREF and
-* MIM cap: the delay follows neither the NMOS/PMOS corner nor much the supply.
+XI4N FF FX VSS VSS sg13_lv_nmos w=1u l=0.13u
+* Hold the drive phase D about 10 ns past FAST's fall: the CORE_EN edge pulls charge from the tail
+* lines through Cc while the common-source nodes settle, and the wide diodes restore it. DLY is
+* charged from a copy of IREF into a MIM, so the delay follows neither MOS corner.
 XDRN DLY FF VSS VSS sg13_lv_nmos w=1u l=0.13u             ; reset while FAST (beats XDPU while EN rises)
 XDCS DCS VP SS VDD sg13_lv_pmos w=1u l=0.3u              ; 1/4 unit copy: ~12 uA
 XDSW DLY FF DCS VDD sg13_lv_pmos w=1u l=0.13u             ; no current while FAST
-XCD DLY VSS cap_cmim w=5.8u l=5.8u                        ; C_d ~50 fF: 12 uA x 3.5 ns / 0.6 V (with the inverter gate)
+XCD DLY VSS cap_cmim w=10u l=10u                          ; C_d ~150 fF: the drive holds about 10 ns after FAST falls, until the CS nodes have settled
 XDPU DLY EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u           ; power-down: DLY high = drive off
 XI5P X1 DLY VDD VDD sg13_lv_pmos w=1u l=0.18u             ; small: light load on the slow DLY ramp
-XI5N X1 DLY VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; NMOS of this inverter: half the PMOS width for about equal edges
+XI5N X1 DLY VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XI6P X2 X1 VDD VDD sg13_lv_pmos w=3u l=0.13u             ; squares up the slow DLY edge for DA and DP
-XI6N X2 X1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u   ; NMOS of this inverter: half the PMOS width for about equal edges
+XI6N X2 X1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 XI7P DA X2 VDD VDD sg13_lv_pmos w=3u l=0.18u              ; DA (drive on = 1): the diodes' source switches (~140 um NMOS gate);
 *                                                           ; the PMOS only acts at wake-up (small, long: power-down leakage)
-XI7N DA X2 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2   ; NMOS of this inverter
+XI7N DA X2 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
 XI11P DP X2 VDD VDD sg13_lv_pmos w=2u l=0.18u             ; DP: same stage as DA, drives only the FAST-line pull-up, so the
 XI11N DP X2 VSS VSS sg13_lv_nmos w=3u l=0.13u             ; copies stop with the diodes (equal charge in and out of NB_*)
 XI8P DB DA VDD VDD sg13_lv_pmos w=2u l=0.13u              ; DB: drives DC
-XI8N DB DA VSS VSS sg13_lv_nmos w=1u l=0.13u   ; NMOS of this inverter: half the PMOS width for about equal edges
+XI8N DB DA VSS VSS sg13_lv_nmos w=1u l=0.13u
 XI9P DC DB VDD VDD sg13_lv_pmos w=1u l=0.18u              ; DC (drive on = 1): M1F drain switch
-XI9N DC DB VSS VSS sg13_lv_nmos w=1u l=0.13u   ; NMOS of this inverter
+XI9N DC DB VSS VSS sg13_lv_nmos w=1u l=0.13u
 XI10P DD DC VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2        ; DD (drive on = 0): head switch (~0.6 pF), M1F gate pull-down;
 XI10N DD DC VSS VSS sg13_lv_nmos w=2u l=0.13u             ; last: the copies are already off at their gates
 
@@ -193,6 +148,6 @@ XS4BP X DB XB VDD sg13_lv_pmos w=4u l=0.13u
 XM5B VB_VAR XG SB VDD sg13_lv_pmos w=160u l=0.3u ng=20    ; 4x M5: the network draws 1 to 3 mA in the first ns
 XHB SB HG VDD VDD sg13_lv_pmos w=200u l=0.3u ng=20        ; head switch; l=0.3u: stacked off-current 35 nA at
 *                                                           ; fast_hot (l=0.13u: 140 nA)
-XHGP HG DC VDD VDD sg13_lv_pmos w=0.5u l=2u               ; weak pull-up: HB turns off over ~8 ns after D
+XHGP HG DC VDD VDD sg13_lv_pmos w=1u l=0.5u               ; HB off within about 5 ns of the end of D: VB_VAR settles with the main loop
 XHGN HG DC VSS VSS sg13_lv_nmos w=2u l=0.13u
 .ends qvco_vbvar

@@ -16,7 +16,7 @@ XM2D TN TP CS VSS sg13_lv_nmos w=8u l=0.13u ng=4
 XM2E TN TP CS VSS sg13_lv_nmos w=8u l=0.13u ng=4
 
 * tail, switch and keeper
-XMT CS TG XS VSS sg13_lv_nmos w=122u l=1u ng=61   ; 2 mA; L = 1 um for matching
+XMT CS TG XS VSS sg13_lv_nmos w=124u l=1u ng=62   ; 2 mA; L = 1 um for matching
 XMS XS ENS VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12   ; about 10 ohm on
 XMK CS NB_TAIL VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4   ; 0.2 mA holds CS near 0.8 V before CORE_EN
 
@@ -55,12 +55,12 @@ XVN2A VN2 VT VN2 VDD sg13_lv_pmos w=18u l=1u ng=9
 XVN2B VN2 VT VN2 VDD sg13_lv_pmos w=18u l=1u ng=9
 XVN3A VN3 VT VN3 VDD sg13_lv_pmos w=18u l=1u ng=9
 XVN3B VN3 VT VN3 VDD sg13_lv_pmos w=18u l=1u ng=9
-XRP1 VB_VAR VP1 VSS rppd w=0.5u l=44u   ; R_var about 23 kohm: a small loss on the tank
-XRP2 B2 VP2 VSS rppd w=0.5u l=44u
-XRP3 B3 VP3 VSS rppd w=0.5u l=44u
-XRN1 VB_VAR VN1 VSS rppd w=0.5u l=44u
-XRN2 B2 VN2 VSS rppd w=0.5u l=44u
-XRN3 B3 VN3 VSS rppd w=0.5u l=44u
+XRP1 VB_VAR VP1 VSS rppd w=0.5u l=11u   ; R_var about 6 kohm: a small loss on the tank
+XRP2 B2 VP2 VSS rppd w=0.5u l=11u
+XRP3 B3 VP3 VSS rppd w=0.5u l=11u
+XRN1 VB_VAR VN1 VSS rppd w=0.5u l=11u
+XRN2 B2 VN2 VSS rppd w=0.5u l=11u
+XRN3 B3 VN3 VSS rppd w=0.5u l=11u
 
 * Short R_var until CORE_EN so the varactor nodes settle with the string, then leave them on R_var.
 XSP1 VB_VAR ENS VP1 VDD sg13_lv_pmos w=6u l=0.13u ng=2
