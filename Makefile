@@ -52,14 +52,19 @@ layout:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the test command: tests, the drawn core, then signoff run, whole, on each configuration
+# the test command: tests, the drawn core, then signoff run, whole, on each configuration. The
+# configurations run side by side (the drawn core's DRC is one long single-thread job); each log
+# is printed once its run ends, and each must end SIGNOFF PASS or OPEN.
 check: test layout
 	@set -e; for c in $(CONFIGS); do \
-	  echo "== signoff run $$c"; \
-	  $(SIGNOFF) run $$c | tee build/signoff-$$(basename $$c .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' \
-	    || { echo "make check: $$c did not end SIGNOFF PASS or OPEN"; exit 1; }; \
-	done
+	  n=$$(basename $$c .toml); echo "== signoff run $$c (log build/signoff-$$n.log)"; \
+	  $(SIGNOFF) run $$c > build/signoff-$$n.log 2>&1 & \
+	done; wait; \
+	status=0; for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/signoff-$$n.log; \
+	  tail -n 1 build/signoff-$$n.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' \
+	    || { echo "make check: $$c did not end SIGNOFF PASS or OPEN"; status=1; }; \
+	done; exit $$status
 
 model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -1,7 +1,9 @@
 Design review: findings and their coverage
 ==========================================
 
-The directed runs' figures are from ``make directed`` on the commit that carries this table.
+The first table's figures are those of the first transistor-level macro (commit f1c9b3c), whose
+cores were rebuilt since; its directed ``coupling`` runs are superseded by the cores bench
+(benches/cores.sp), and the second table gives the coverage of the macro as it stands.
 
 The plan of record was reviewed before design work by readings that had no part in it (first
 round: R1 to R9) and by a second reading of the plan and the specification (case E1). Each row
@@ -159,27 +161,31 @@ and the sign-off rows are those of signoff/qvco.toml, whose CI figures are in th
        drive phase lasts about 10 ns past the CORE_EN edge, so that the edge's pull through Cc is
        restored at either ENABLE timing.
      - Cores at tt, VTUNE 0.6 V, ten fixed-seed samples: -91.5 to -88.1 deg, sigma 1.16 deg.
-       quadrature_mismatch (ten wake samples) in CI; ``make quad`` (50 samples at VTUNE 0.2, 0.4,
-       0.6 V, ten at slow_hot) not run in this change.
+       The whole macro (quadrature_mismatch, ten wake samples): -95.5 to -85.0 deg, sigma 3.4 deg,
+       5 of 10 outside the row: open, the macro's added spread not yet broken down. ``make quad``
+       (50 samples at VTUNE 0.2, 0.4, 0.6 V, ten at slow_hot) not run in this change.
    * - S3
      - blocker
      - The Q seed's delay was an inverter delay, half a period late at the slow corners.
      - The Q delay is an RC of rppd and cap_cmim behind identical I and Q paths; an identical seed
        cap on all four tank nodes.
-     - benches/seed.sp: 57 to 111 ps over the four corners and the four crossings (T/4 = 80 ps,
-       window 40 to 119 ps). Row seed_phase: the phase two cycles after the seeds at every corner.
+     - benches/seed.sp: 57.5 to 107 ps over the four corners and 61 to 97.5 ps at the crossings
+       (T/4 = 80 ps, window 40 to 119 ps). Row seed_phase: -68.3 to -126.2 deg at the four corners.
    * - S4
      - major
      - The LO sweeps 10% during wake-up.
      - The varactor nodes are tied to their taps by switches until CORE_EN, then hang on 6 kohm;
        the tuning node has its own 300 ohm and 5 pF a core.
-     - Row freq_at_lock (0.5%). The cores alone (ideal VB_VAR) are within 0.2% 10 ns after
-       CORE_EN. In the macro the error comes from VB_VAR's step at the end of the drive phase.
+     - Row freq_at_lock (0.5%): 0.06 to 0.41% at slow_cold, slow_hot and fast_hot, 1.35% at tt,
+       where the cores lock 3 ns after CORE_EN while the swing still grows and df/dA moves the
+       frequency as it settles: open (three attempts in doc/failures.md). The cores alone (ideal
+       VB_VAR) are within 0.2% 10 ns after CORE_EN.
    * - S5
      - major
      - The wake ran at VTUNE 0.6 V only.
      - Wake rows at both ends of the tuning range.
-     - Rows wake_vtune_ends and quadrature_vtune_ends (VTUNE 0.1 and 1.1 V, every corner).
+     - Rows wake_vtune_ends and quadrature_vtune_ends (VTUNE 0.1 and 1.1 V, every corner):
+       locked 25.7 to 49.6 ns after ENABLE, settled at -88.5 to -89.7 deg.
    * - S6
      - major
      - The detector's threshold was read on a fast ramp and sat at the slow_hot swing.
@@ -205,8 +211,9 @@ and the sign-off rows are those of signoff/qvco.toml, whose CI figures are in th
      - blocker
      - A df/dA bound alone does not bound the pull-in; the lock range needs a floor of 10 MHz.
      - As S1 and S2.
-     - Row cores_lock_range (10 MHz) at VTUNE 0.1, 0.5 and 1.1 V at every corner. Met at tt; at
-       VTUNE 0.1 V the hot corners give 8.8 to 9.4 MHz (four attempts in doc/failures.md): open.
+     - Row cores_lock_range (10 MHz) at VTUNE 0.1, 0.5 and 1.1 V at every corner: 10.1 to
+       18.6 MHz at tt, slow_cold and slow_hot, 8.1 to 9.4 MHz at fast_hot (four attempts in
+       doc/failures.md): open.
    * - T2
      - blocker
      - ENABLE late in the cycle leaves the bias too little time.
@@ -228,3 +235,64 @@ and the sign-off rows are those of signoff/qvco.toml, whose CI figures are in th
      - The plan's CI adds to about 220 CPU-minutes.
      - Long sweeps are make targets (vtune, dfda, quad, crossings); faults aim at the pd bench.
      - CI's wall time in the README.
+
+Record of ``make vtune``
+------------------------
+
+The coupled cores (benches/cores.sp) at VTUNE 0.1 to 1.1 V: settled phase of Q against I (deg),
+drift between 60 to 70 ns and 90 to 100 ns after the start (deg), and lock range (MHz). One run
+of ``make vtune`` with the fixed tank MIM at 27.5 um (since trimmed to 26.8 um, about 1.5% higher
+in frequency). It was stopped after 33 of its 44 points to free the machine: slow_hot above
+0.8 V and fast_hot were not run. CI runs VTUNE 0.1, 0.5 and 1.1 V at all four corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VTUNE (V)
+     - tt phase / drift / lock
+     - slow_cold phase / drift / lock
+     - slow_hot phase / drift / lock
+   * - 0.1
+     - -89.76 / +0.04 / 12.6
+     - -89.78 / +0.01 / 16.0
+     - -89.59 / +0.01 / 9.7
+   * - 0.2
+     - -89.76 / +0.00 / 13.3
+     - -89.75 / -0.01 / 16.3
+     - -89.61 / +0.01 / 10.5
+   * - 0.3
+     - -89.71 / +0.01 / 13.1
+     - -89.71 / +0.04 / 16.5
+     - -89.60 / +0.03 / 11.0
+   * - 0.4
+     - -89.66 / +0.11 / 13.1
+     - -89.82 / +0.02 / 17.6
+     - -89.74 / -0.00 / 11.6
+   * - 0.5
+     - -89.80 / -0.01 / 13.7
+     - -89.92 / -0.01 / 18.6
+     - -89.82 / +0.02 / 12.1
+   * - 0.6
+     - -89.88 / -0.02 / 14.2
+     - -89.92 / -0.02 / 18.9
+     - -89.93 / -0.01 / 12.7
+   * - 0.7
+     - -89.84 / -0.00 / 14.5
+     - -89.94 / -0.02 / 19.4
+     - -89.96 / +0.02 / 13.3
+   * - 0.8
+     - -89.88 / -0.00 / 15.1
+     - -89.95 / -0.01 / 19.9
+     - -89.99 / +0.01 / 13.9
+   * - 0.9
+     - -89.85 / +0.00 / 15.3
+     - -89.88 / +0.00 / 19.4
+     - not run
+   * - 1.0
+     - -89.78 / +0.00 / 14.9
+     - -89.83 / -0.00 / 18.8
+     - not run
+   * - 1.1
+     - -89.76 / -0.00 / 14.6
+     - -89.83 / -0.00 / 18.7
+     - not run

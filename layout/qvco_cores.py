@@ -24,6 +24,9 @@ MIM_GAP = 3.0
 MIM_TAB = 2.0
 POWER = ("VDD", "VSS")
 TANK_PORTS = ("IP_T", "IN_T", "QP_T", "QN_T")
+# The pair rows leave IN_T about 1 fF under IP_T, so the N tank bridges are drawn wider to even
+# them; set again from the extracted netlist whenever the pair rows or the bands change.
+N_TANK_BRIDGE = 0.42
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -574,7 +577,6 @@ def build():
     nets = Nets(circuits)
     ports = circuits[TOP]["ports"]
 
-    # size the bridge band from a first, dry pass
     # size the bridge bands from a first, dry pass; each net takes the band nearest its tracks
     tracks = layout_rows(drawing, rows, nets, draw=False)[1]
     bridged = bridged_nets(tracks, nets)
@@ -587,7 +589,7 @@ def build():
         centre = sum(levels) / len(levels)
         members[id(min(bands, key=lambda b: abs(b.base - centre)))].append(net)
     for band in bands:
-        band.parts[0].y1 = (2 * len(members[id(band)]) + 2) * (TRACK_WIDTH + BRIDGE_GAP) + POWER_TRACK_WIDTH
+        band.parts[0].y1 = (4 * len(members[id(band)]) + 1) * (TRACK_WIDTH + BRIDGE_GAP)
 
     # place the rows with their tracks
     print(f"qvco_cores.py: placing {len(rows)} rows, {len(bridged)} nets bridged across the centre line")
@@ -597,17 +599,20 @@ def build():
     for x0, x1, y0, y1 in nwells:
         drawing.box("NWell", x0, y0, x1, y1)
 
-    # bridges: core I's nets, then core Q's in reverse, between two VSS shields
+    # bridges: each twin pair in turn, every bridge between two narrow VSS shields
+    # Shield every bridge on both sides: a twin pair side by side would couple core I's tank into
+    # core Q's, and neighbours of either core make the twins differ.
     for band in bands:
         if not members[id(band)]:
             continue
-        order = ["VSS"] + members[id(band)]
-        order += [nets.swap(n) for n in reversed(order[1:])] + ["VSS"]
+        order = ["VSS"]
+        for net in members[id(band)]:
+            order += [net, "VSS", nets.swap(net), "VSS"]
         level = band.base
         for net in order:
-            width = track_width(net)
-            tracks.append([net, snap(level), snap(level + width), 0.0, 0.0, "F"])
-            level += width + BRIDGE_GAP
+            grow = (N_TANK_BRIDGE - TRACK_WIDTH) / 2 if net in TANK_PORTS and net.endswith("N_T") else 0.0
+            tracks.append([net, snap(level - grow), snap(level + TRACK_WIDTH + grow), 0.0, 0.0, "F"])
+            level += TRACK_WIDTH + BRIDGE_GAP
 
     # guard ring sides between the two ring rows
     rings = [r for r in rows if r.name == "ring"]
@@ -686,6 +691,14 @@ def build():
             if (net, side) in spans:
                 extend(net, side, bottom, bottom)
 
+    # give each trunk the span of its mirror image
+    # Twin bridges sit at different heights, so a trunk ending at its own bridge would be longer
+    # or shorter than its twin's; each trunk runs on to its twin's end instead.
+    mirror = {"L": "R", "R": "L"}
+    spans = {(net, side): (min(low, spans.get((nets.swap(net), mirror[side]), (low, high))[0]),
+                           max(high, spans.get((nets.swap(net), mirror[side]), (low, high))[1]))
+             for (net, side), (low, high) in spans.items()}
+
     # columns of the left channel, critical nets innermost; the right channel mirrors it twin for twin
     edge = max(max(abs(r.x0), abs(r.x1)) for r in rows) + 2.0
     left_nets = [net for net, side in spans if side == "L"]
@@ -715,12 +728,14 @@ def build():
     channel = columns[-1]["end"] if columns else edge
     print(f"qvco_cores.py: channel of {len(columns)} columns, {channel - edge:.1f} um wide")
 
-    # shelves: core I left of the left channel, core Q mirrored
+    # shelves: core I left of the left channel, core Q mirrored; a varactor Cs turned so that
+    # its bottom plate tab faces the channel
     for kind, parts, pin_nets, base in shelf_plan:
         x = -(channel + SHELF_MARGIN)
         for part in parts:
             width = part.x1 - part.x0
-            for core, flip, dx in (("I", part, x - width), ("Q", part.mirrored(), -x)):
+            turned = part.mirrored() if any(re.fullmatch(r"XI_V[PN]\d+", p.net) for p in part.pins) else part
+            for core, flip, dx in (("I", turned, x - width), ("Q", turned.mirrored(), -x)):
                 for pin in place_part(drawing, flip, dx, base):
                     net = pin.net if core == "I" else nets.swap(pin.net)
                     track = next(t for t in shelf_tracks if t[0] == net and t[3] == kind and

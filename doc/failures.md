@@ -57,7 +57,7 @@ bench that showed them; all are schematic simulations (ngspice 45, IHP SG13G2 mo
   each tank (about 1.7 kohm differential in parallel with the inductor's loss). Fix: R_var of
   23 kohm, shorted by a small switch until CORE_EN so that the varactor nodes still settle with the
   string before the cores start; the swing went to 1.1 to 1.55 Vppd.
-- **Lock range under 10 MHz at VTUNE 0.1 V at the hot corners (open).** The cores bench measured
+- **Lock range under 10 MHz at fast_hot and at VTUNE 0.1 V at slow_hot (open).** The cores bench measured
   10.1, 6.2 and 7.6 MHz at tt, slow_hot and fast_hot at VTUNE 0.1 V (13 to 14 MHz at 0.6 and
   1.1 V at tt). The lock range follows the swing, which is lowest at the bottom of the tuning range
   where the inverted varactors add loss. Attempts, each a cores bench run at the worst point:
@@ -65,7 +65,24 @@ bench that showed them; all are schematic simulations (ngspice 45, IHP SG13G2 mo
   8.6 MHz; (2) Cc 4.5 pF, Ck larger or smaller, the keeper cut to one unit: fast_hot 8.4 to
   8.8 MHz (a smaller Ck lowered it, to 4.6 to 7.2 MHz); (3) the string's taps 0.2 or 0.3 V apart:
   fast_hot 8.4 and 8.8 MHz; (4) the tail at L = 0.5 um: slow_hot 9.7 MHz, no better. Kept: the
-  sizes of (1). Listed in signoff/pending.
+  sizes of (1). In the sign-off run of the final sizes, fast_hot gives 8.1 to 9.4 MHz at VTUNE
+  0.1, 0.5 and 1.1 V and the other corners 10.1 to 18.6 MHz. Listed in signoff/pending.
+
+- **The cores stopped, or ran starved, when ENABLE came late.** With Cc at 3 pF, the tail gate's
+  rise at BIAS_EN pumped the other core's common-source node to 1.4 V; with ENABLE 15 ns after the
+  edge the keeper had not brought it down by CORE_EN, and the edge then pulled about 2 pC through
+  Cc, sagging NB_TAIL by 70 mV for over 100 ns (swing 0.36 to 0.9 Vppd at the slow corners).
+  Fix: the bias holds its drive phase about 10 ns past the CORE_EN edge (150 fF delay cap in
+  place of 50 fF), until the common-source nodes have settled; NB_TAIL is back by 50 ns and every
+  corner locks at either ENABLE timing.
+- **Frequency at lock 1 to 3% off the settled frequency (open at tt).** Three attempts, each a
+  wake run: (1) R_var from 23 to 6 kohm (the cores alone, with an ideal VB_VAR, then settle
+  within 0.1% 10 ns after CORE_EN); (2) the drive phase held 10 ns past CORE_EN: 1.27% at tt,
+  1.40% at fast_hot, 0.05 to 0.13% at the slow corners; (3) the drive phase's extra shunt device
+  switched off within about 5 ns instead of about 80 ns (it held VB_VAR 2% high until 100 ns):
+  fast_hot 0.16%, tt unchanged at 1.27%. What remains at tt: the cores lock 3 ns after CORE_EN,
+  while the swing still grows, and with df/dA at -54 MHz/Vppd (VTUNE 0.6 V) the frequency moves
+  about 1% as the swing settles. A larger drive-phase follower (M4B 27 um) made it 1.42%.
 
 ## Seed (ip/qvco_seed.sp)
 
@@ -127,6 +144,33 @@ bench that showed them; all are schematic simulations (ngspice 45, IHP SG13G2 mo
 - **FAST release kicks:** the wide diode switched off before the PMOS copy (VFT spiked to 1.15 V),
   the copies' gate line kicked the steady outputs. Fix: reordered stages, a separate FAST PMOS line,
   dummies for the switches' charge.
+- **The old VB_VAR follower into the three-group load** had 15 deg of phase margin and was 50% low
+  10 ns after BIAS_EN: a two-pole loop with an uncompensated drain node, slewing at 150 uA. Fix:
+  a 0.6 pF Miller cap, a small follower gate, and a drive phase with a second follower and a 4x
+  shunt device: 51.6 to 88.8 deg at every corner (benches/vbloop.sp).
+- **A mirrored I R reference** turned 1 mV of late VGT into about 1% of VB_VAR. Fix: I R over a
+  unit diode, taken back off by a unit follower (3:1).
+- **The follower's gate at VSS in power-down** let it conduct 250 uA from its drain into VB_VAR.
+  Fix: the gate at VDD in power-down. Its well tied to VB_VAR forward-biased the drain junction;
+  back at VDD, which makes VB_VAR follow VDD at about 0.3 V/V (open).
+- **The drive-phase head switch at l = 0.13 um** leaked 140 nA at fast_hot. Fix: l = 0.3 um,
+  35 nA. The block's power-down current is still 216 nA at fast_hot against its 150 nA share.
+
+## Drawn core (layout/qvco_cores.py)
+
+- **Tank nodes differed by up to 70 fF between the cores** in the first layout: net order in the
+  shared tracks followed the net names. Fix: core Q drawn as the mirror image of core I, twin
+  nets in the same slots: 0.01 fF.
+- **The mirrored layout had no quadrature (+141 deg, drifting).** One core's tank tracks ran
+  beside the other core's in the pair gate zones (29.5 fF from IP_T to QN_T). Fix: a VSS shield
+  between the cores' tracks: about 1 fF.
+- **The wiring pulled the core to 2.56 GHz and -96 deg**: full-width tracks to full-height trunks
+  at the cell's edge put 410 to 450 fF on each tank node and 158 fF between the two tank nodes of
+  a core. Fix: local trunks in a channel beside the rows, MIM shelves beside their devices: 136 fF
+  a tank node, 9 fF between the two, 2.97 pF of wiring in all; the extracted core then settles at
+  -87.1 deg at 3.01 GHz (open: 1 to 2 fF between twin nets, and the frequency).
+- **LU.b at the ends of the P-band varactor rows**: the varactor rows' dummy sample was
+  overwritten by the pair section, so they got NMOS dummies. Fix: its own name.
 
 ## Benches
 
