@@ -76,8 +76,9 @@ ENABLE 2 ns after a clock edge and CORE_EN on the next edge, unless a row says o
 Mismatch, ten fixed-seed samples at tt (quadrature_mismatch, -94 to -86 deg): q_phase_deg from
 -95.5 to -85.0 (sigma 3.4 deg), **5 of 10 outside**; two of them are not locked within the
 130 ns record. The cores alone give sigma 1.16 deg over ten samples (benches/cores.sp), so most
-of the macro's spread comes from outside the cores and is not yet broken down. The planted fault
-(tests/faults/buf_header_detector_gate.patch) is caught by pd_current (10.2 uA at fast_hot).
+of the macro's spread comes from outside the cores and is not yet broken down. The planted circuit fault
+(tests/faults/buf_header_detector_gate.patch) is caught by pd_current (10.2 uA at fast_hot), and
+the planted layout fault (tests/faults/layout_substrate_tie_net.patch) by LVS.
 
 The drawn core (`signoff run signoff/qvco_cores.toml`) is DRC clean and LVS matched, 457 x 343 um
 with 3.2 pF of wiring. On its extracted netlist the cores bench at tt, VTUNE 0.6 V gives
@@ -88,9 +89,11 @@ schematic core. Not yet measured: t_ready_ns and q_phase_ready_deg (they come wi
 sequencer), the model's figures and the logic's figures. Every unmet row and every part not built
 is in `signoff/pending` with its reason.
 
-CPU: `make check` runs the two configurations side by side. The macro's sign-off run took 40
+CI (`.ci/run` on a clean clone with an empty HOME) took 1601 s of wall time on 8 cores for commit
+7ca5899 and gave the same figures as the table above. `make check` runs the two configurations
+side by side. The macro's sign-off run took 40
 minutes of wall time on 8 cores while other simulations shared the machine, and the drawn core's
-DRC alone takes about 18 minutes of one thread. A wake run is 3 to 5 minutes of one ngspice
+cores bench on its extracted netlist takes about 19 minutes. A wake run is 3 to 5 minutes of one ngspice
 thread on the schematic, and three to five times that on the extracted core. CI's wall time is
 printed at the end of `.ci/run`.
 
