@@ -90,12 +90,10 @@ sequencer), the model's figures and the logic's figures. Every unmet row and eve
 is in `signoff/pending` with its reason.
 
 CI (`.ci/run` on a clean clone with an empty HOME) took 1601 s of wall time on 8 cores for commit
-7ca5899 and gave the same figures as the table above. `make check` runs the two configurations
-side by side. The macro's sign-off run took 40
-minutes of wall time on 8 cores while other simulations shared the machine, and the drawn core's
-cores bench on its extracted netlist takes about 19 minutes. A wake run is 3 to 5 minutes of one ngspice
-thread on the schematic, and three to five times that on the extracted core. CI's wall time is
-printed at the end of `.ci/run`.
+7ca5899 and gave the same figures as the table above. `make check` runs the two configurations side
+by side. The drawn core's cores bench on its extracted netlist takes about 19 minutes of it. A wake
+run is 3 to 5 minutes of one ngspice thread on the schematic, and three to five times that on the
+extracted core. CI's wall time is printed at the end of `.ci/run`.
 
 ![drawn core](doc/qvco_cores_layout.png)
 
