@@ -18,7 +18,7 @@ XM2E TN TP CS VSS sg13_lv_nmos w=8u l=0.13u ng=4
 * tail, switch and keeper
 XMT CS TG XS VSS sg13_lv_nmos w=124u l=1u ng=62   ; 2 mA; L = 1 um for matching
 XMS XS ENS VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12   ; about 10 ohm on
-XMK CS NB_TAIL VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4   ; 0.2 mA holds CS near 0.8 V before CORE_EN
+XMK CS NB_TAIL VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4   ; 0.2 mA holds CS near 0.7 V before CORE_EN, too little to start the core
 
 * tail gate: bias through R_b, the other core's second harmonic through Cc
 XRB NB_TAIL TG VSS rppd w=2u l=2u   ; about 300 ohm: follows NB_TAIL in under 1 ns
@@ -86,7 +86,7 @@ XCSN TN SEEDN cap_cmim w=7u l=7u
 * enable driver
 XE1P ENN CORE_EN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XE1N ENN CORE_EN VSS VSS sg13_lv_nmos w=2u l=0.13u
-XE2P ENS ENN VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8   ; two switch gates and two Ck: about 80 ps edge
+XE2P ENS ENN VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8   ; two tail switches, two Ck and the pre-charge switches
 XE2N ENS ENN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4
 
 * cores
