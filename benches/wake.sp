@@ -1,5 +1,5 @@
 wake: stopstart_qvco from power-down to locked quadrature
-* ENABLE is launched ten after a rising edge of the 40 MHz bench clock; CORE_EN rises and FAST
+* ENABLE is launched the time ten (2 ns) after a rising edge of the 40 MHz bench clock; CORE_EN rises and FAST
 * falls at the next edge. Control lines pass bench CMOS drivers; VTUNE comes through 1 kohm; each
 * phase pair drives a mixer switching quad. The post (qvco.wake_post) reads wave.txt.
 .include ../ip/qvco.sp

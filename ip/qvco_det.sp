@@ -1,4 +1,4 @@
-* qvco_det: Q amplitude detector
+* QVCO amplitude detector
 .subckt qvco_det VDD VSS INP INN DUMP DUMN NB_DET TRIP
 
 * enable from NB_DET

@@ -1,4 +1,4 @@
-* qvco_seed: start-up seed edges
+* QVCO seed
 .subckt qvco_seed VDD VSS CORE_EN SEED_I SEED_Q
 
 * buffer CORE_EN

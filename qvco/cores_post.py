@@ -18,7 +18,6 @@ from pathlib import Path
 import numpy as np
 
 from qvco.phase import WaveformError, cycles, measure, read_wrdata
-from qvco.wake_post import lock_frequency_error
 
 NAMES = ("v(ip)", "v(in)", "v(qp)", "v(qn)")
 
@@ -81,12 +80,6 @@ def main(argv: list[str] | None = None) -> int:
         print("cores_post: never within 5 deg of -90: t_locked_ns not printed", file=sys.stderr)
     else:
         print(f"t_locked_ns = {(r.t_locked - args.t_en) * 1e9:.3f}")
-        try:
-            f_err = lock_frequency_error(cycles(t, i, q), r.t_locked, r.freq_ghz)
-        except WaveformError as exc:
-            print(f"cores_post: error: {exc}", file=sys.stderr)
-            return 2
-        print(f"freq_err_lock_pct = {f_err:.3f}")
     return 0
 
 

@@ -26,22 +26,25 @@ bench that showed them; all are schematic simulations (ngspice 45, IHP SG13G2 mo
   then the fixed MIM was sized before the varactor range was known. Fix: varactors of 5 x 56 um x
   0.5 um a side behind 3.75 pF, fixed 0.73 pF a side: f(0.1 V) 2.83 GHz, f(1.1 V) 3.48 GHz in the
   cores bench at tt.
-- **Quadrature lost where the varactors cross the knee of their C-V (fixed by the three-group cores).** At fast_hot the wake
-  bench locked at -91 deg, then drifted to -155 deg as VB_VAR rose to 1.00 V (VSG = VB_VAR - VTUNE
-  = 0.4 V). Directed runs (benches/coupling.sp, bench bias) show the same at tt: VTUNE 0.35 V, or
-  VTUNE 0.6 V with VB_VAR 1.0 V, drift to 0 deg; VTUNE 0.1, 0.6 and 1.1 V hold -90 deg; fast_hot
-  with VB_VAR 0.9 V holds -90.7 deg. Cause, as far as these runs show: the varactors' nonlinearity
-  is strongest at the knee, and their second-harmonic current perturbs the common-source second
-  harmonic that the coupling uses. Three attempts, each a directed run at tt, VTUNE 0.35 V:
-  (1) per-core VTUNE and VB_VAR filter caps five times larger (9.6 pF): the drift slowed (-67 to
-  -43 deg over 40 ns instead of -52 to -8) but went on; (2) the varactors' common gate node left
-  floating at 2f (20 kohm, no cap), so that their even-order current could not reach the tank:
-  worse, 0 deg within 60 ns, and fast_hot with VB_VAR 1.0 V went to -1 deg as before; (3) the
-  shared VTUNE node made stiff (100 pF at the bench), to rule out coupling between the cores
+- **Quadrature lost where the varactors cross the knee of their C-V (fixed by the three-group
+  cores).** At fast_hot the wake bench locked at -91 deg, then drifted to -155 deg as VB_VAR rose to
+  1.00 V (VSG = VB_VAR - VTUNE = 0.4 V). Directed runs (benches/coupling.sp, bench bias) show the
+  same at tt: VTUNE 0.35 V, or VTUNE 0.6 V with VB_VAR 1.0 V, drift to 0 deg; VTUNE 0.1, 0.6 and 1.1
+  V hold -90 deg; fast_hot with VB_VAR 0.9 V holds -90.7 deg. Cause, as far as these runs show: the
+  varactors' nonlinearity is strongest at the knee, and their second-harmonic current perturbs the
+  common-source second harmonic that the coupling uses. Three attempts, each a directed run at tt,
+  VTUNE 0.35 V: (1) per-core VTUNE and VB_VAR filter caps five times larger (9.6 pF): the drift
+  slowed (-67 to -43 deg over 40 ns instead of -52 to -8) but went on; (2) the varactors' common
+  gate node left floating at 2f (20 kohm, no cap), so that their even-order current could not reach
+  the tank: worse, 0 deg within 60 ns, and fast_hot with VB_VAR 1.0 V went to -1 deg as before; (3)
+  the shared VTUNE node made stiff (100 pF at the bench), to rule out coupling between the cores
   through it: no change (-67 to -8 deg). So the cause lies within each core (the varactors'
-  nonlinearity at the knee acting on its own core, e.g. amplitude-to-phase conversion), not
-  between the cores. Not fixed; listed in signoff/pending (function_corners, quadrature,
-  wake_late_enable, quadrature_over_vtune). The cores were rebuilt (below): three varactor bias groups a side whose knees lie 0.25 V apart, n-wells on VDD. One core's df/dA is then -62 to +2 MHz/Vppd over VTUNE 0.1 to 1.0 V at tt (benches/core1.sp), and the coupled cores hold -89.3 to -89.9 deg at VTUNE 0.1, 0.6 and 1.1 V at tt, slow_hot and fast_hot (benches/cores.sp).
+  nonlinearity at the knee acting on its own core, e.g. amplitude-to-phase conversion), not between
+  the cores. Not fixed; listed in signoff/pending (function_corners, quadrature, wake_late_enable,
+  quadrature_over_vtune). The cores were rebuilt (below): three varactor bias groups a side whose
+  knees lie 0.25 V apart, n-wells on VDD. One core's df/dA is then -62 to +2 MHz/Vppd over VTUNE 0.1
+  to 1.0 V at tt (benches/core1.sp), and the coupled cores hold -89.3 to -89.9 deg at VTUNE 0.1, 0.6
+  and 1.1 V at tt, slow_hot and fast_hot (benches/cores.sp).
 - **Frequency drifted 7% during wake.** The varactor nodes settled through 2 kohm + 3 kohm into about
   12 pF (tau ~40 ns) after VB_VAR came up. Fix: 0.5 kohm and 1.6 kohm (tau ~8 ns); VB_VAR's own
   settling (the bias block) remains.
