@@ -33,8 +33,8 @@ VCS2 cs2 0 PWL(0 0.85 {te2} 0.85 {te2+300p} 0.6)
 IR1 vdd iref1 PWL(0 0 {T0} 0 {T0+1n} 50u)
 IR2 vdd iref2 PWL(0 0 {T0} 0 {T0+1n} 50u)
 
-X1 vdd1 0 iref1 en1 fast1 nti1 ntq1 nbb1 nbd1 vbv1 qvco_bias
-X2 vdd2 0 iref2 en2 fast2 nti2 ntq2 nbb2 nbd2 vbv2 qvco_bias
+X1 vdd1 0 iref1 en1 fast1 nt1 nbb1 nbd1 vbv1 qvco_bias
+X2 vdd2 0 iref2 en2 fast2 nt2 nbb2 nbd2 vbv2 qvco_bias
 
 * ---- consumers (bench copies) ----
 * tail drains (~0.6 V: the cores' common-source node once running); core I of X1 on its own ammeter
@@ -76,10 +76,10 @@ XCC1 C1 VT cap_cmim w=36u l=36u
 XCC2 C2 VT cap_cmim w=36u l=36u
 .ends
 
-XLI1 nti1 tgi1 dr1 cs1 ce1 tailload
-XLQ1 ntq1 tgq1 dro cs1 ce1 tailload
-XLI2 nti2 tgi2 dro cs2 ce2 tailload
-XLQ2 ntq2 tgq2 dro cs2 ce2 tailload
+XLI1 nt1 tgi1 dr1 cs1 ce1 tailload
+XLQ1 nt1 tgq1 dro cs1 ce1 tailload
+XLI2 nt2 tgi2 dro cs2 ce2 tailload
+XLQ2 nt2 tgq2 dro cs2 ce2 tailload
 * four buffer sinks (24 units each); the first one on its own ammeter
 XB1A bsd1 nbb1 0 0 sg13_lv_nmos w=48u l=0.5u ng=24
 XB1B bod nbb1 0 0 sg13_lv_nmos w=48u l=0.5u ng=24
@@ -100,7 +100,7 @@ XV2I vbv2 vdd varload
 XV2Q vbv2 vdd varload
 
 .option method=gear reltol=1e-4
-.save v(nti1) v(ntq1) v(nbb1) v(nbd1) v(vbv1) v(tgi1) v(tgq1) v(tgi2) v(vbv2)
+.save v(nt1) v(nbb1) v(nbd1) v(vbv1) v(tgi1) v(tgq1) v(tgi2) v(vbv2)
 .save v(xv2i.a1) v(xv2i.b1) v(xv2i.c1)
 .save i(VM1) i(VDR1) i(VBS1) i(VLD1)
 
@@ -116,8 +116,7 @@ let kE2 = 12e-9/dt
 let kend = length(time) - 1
 * ---- final values: mean of the last 50 ns ----
 let kf = kend - 1000
-let fti = mean(v(nti1)[kf,kend])
-let ftq = mean(v(ntq1)[kf,kend])
+let fti = mean(v(nt1)[kf,kend])
 let fbb = mean(v(nbb1)[kf,kend])
 let fbd = mean(v(nbd1)[kf,kend])
 let fvb = mean(v(vbv1)[kf,kend])
@@ -125,8 +124,8 @@ let fgi = mean(v(tgi1)[kf,kend])
 let fgq = mean(v(tgq1)[kf,kend])
 let fgi2 = mean(v(tgi2)[kf,kend])
 let fvb2 = mean(v(vbv2)[kf,kend])
-* ---- 1 % settling before edge 1: last instant any of the seven nets is outside 1 % ----
-let bad = (abs(v(nti1)/fti - 1) gt 0.01) + (abs(v(ntq1)/ftq - 1) gt 0.01)
+* ---- 1 % settling before edge 1: last instant any of the six nets is outside 1 % ----
+let bad = abs(v(nt1)/fti - 1) gt 0.01
 let bad = bad + (abs(v(nbb1)/fbb - 1) gt 0.01) + (abs(v(nbd1)/fbd - 1) gt 0.01)
 let bad = bad + (abs(v(tgi1)/fgi - 1) gt 0.01) + (abs(v(tgq1)/fgq - 1) gt 0.01)
 let bad = bad + (abs(v(vbv1)/fvb - 1) gt 0.01)

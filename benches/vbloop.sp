@@ -31,7 +31,7 @@ XLFQ vbf vdd varload
 
 * the whole block on the same load, for its VB_VAR level against the steady copy's
 IRB vdd irb 50u
-XB vdd 0 irb en 0 nti ntq nbb nbd vbb qvco_bias
+XB vdd 0 irb en 0 nt nbb nbd vbb qvco_bias
 XLBI vbb vdd varload
 XLBQ vbb vdd varload
 

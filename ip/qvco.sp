@@ -8,8 +8,8 @@
 
 .subckt qvco VDD VSS IREF VTUNE BIAS_EN FAST CORE_EN IP IN QP QN TRIP
 * bias, cores and seed
-XBIAS VDD VSS IREF BIAS_EN FAST NB_TAIL_I NB_TAIL_Q NB_BUF NB_DET VB_VAR qvco_bias
-XCORES VDD VSS IP_T IN_T QP_T QN_T NB_TAIL_I NB_TAIL_Q VB_VAR VTUNE CORE_EN SEED_I SEED_Q qvco_cores
+XBIAS VDD VSS IREF BIAS_EN FAST NB_TAIL NB_BUF NB_DET VB_VAR qvco_bias
+XCORES VDD VSS IP_T IN_T QP_T QN_T NB_TAIL NB_TAIL VB_VAR VTUNE CORE_EN SEED_I SEED_Q qvco_cores
 XSEED VDD VSS CORE_EN SEED_I SEED_Q qvco_seed
 
 * tank inductors, off the drawn core, centre tap at VDD
@@ -36,8 +36,8 @@ XWOIP IP VSS cparasitic c=10f
 XWOIN IN VSS cparasitic c=10f
 XWOQP QP VSS cparasitic c=10f
 XWOQN QN VSS cparasitic c=10f
-XWNTI NB_TAIL_I VSS cparasitic c=20f
-XWNTQ NB_TAIL_Q VSS cparasitic c=20f
+XWNTI NB_TAIL VSS cparasitic c=20f
+XWNTQ NB_TAIL VSS cparasitic c=20f
 XWNB NB_BUF VSS cparasitic c=20f
 XWND NB_DET VSS cparasitic c=10f
 XWVB VB_VAR VSS cparasitic c=20f

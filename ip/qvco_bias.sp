@@ -1,5 +1,5 @@
 * QVCO bias
-.subckt qvco_bias VDD VSS IREF BIAS_EN FAST NB_TAIL_I NB_TAIL_Q NB_BUF NB_DET VB_VAR
+.subckt qvco_bias VDD VSS IREF BIAS_EN FAST NB_TAIL NB_BUF NB_DET VB_VAR
 
 * logic inputs, buffered locally
 XI1P ENB BIAS_EN VDD VDD sg13_lv_pmos w=2u l=0.13u        ; ENB: pull-downs, IREF TG, static switches
@@ -69,21 +69,21 @@ XMT VFT VFT MTS VSS sg13_lv_nmos w=2u l=0.5u              ; unit diode (the 36 t
 XRT MTS EN VSS VSS sg13_lv_nmos w=1.67u l=0.13u           ; 1/36 of the tail switch, gate at VDD like CORE_EN
 XPDT VFT ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; power-down pull-down
 
-* ---- tail outputs: R_f into C_f. During D each output also has its own 24-unit diode with a
-* 24/36 replica switch at its source (on = DA) and a 24-unit copy from the FAST line ----
-XRFI VFT NB_TAIL_I VSS rppd w=0.5u l=95u                  ; R_f ~50 kohm: with C_f, pole ~0.5 MHz on mirror noise
-XCFI VSS NB_TAIL_I VSS VSS sg13_lv_nmos w=250u l=2u ng=50 ; C_f ~6 pF MOS (inverted at ~0.6 V, 5 um fingers: low ESR);
-*                                                           ; with Cc + Cg ~7.5 pF: 0.05 pC moves NB_TAIL 1.1%
-XMPFI NB_TAIL_I GPF SF VDD sg13_lv_pmos w=97.6u l=0.3u ng=24 ; FAST copy, 24 units +1.7% (trims the diode's drop to VFT's): 1.2 mA
-XMWI NB_TAIL_I NB_TAIL_I SWI VSS sg13_lv_nmos w=48u l=0.5u ng=24 ; wide diode, 24 units: ~1 ns recovery from the CORE_EN kick
-XRWI SWI DA VSS VSS sg13_lv_nmos w=40u l=0.13u ng=24    ; its source switch: 24 fingers like XRT's (24/36 of the tail switch)
-XPDTI NB_TAIL_I ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; power-down pull-down
-XRFQ VFT NB_TAIL_Q VSS rppd w=0.5u l=95u   ; as XRFI, for core Q (its own filter and drive)
-XCFQ VSS NB_TAIL_Q VSS VSS sg13_lv_nmos w=250u l=2u ng=50   ; as XCFI, for core Q (its own filter and drive)
-XMPFQ NB_TAIL_Q GPF SF VDD sg13_lv_pmos w=97.6u l=0.3u ng=24   ; as XMPFI, for core Q (its own filter and drive)
-XMWQ NB_TAIL_Q NB_TAIL_Q SWQ VSS sg13_lv_nmos w=48u l=0.5u ng=24   ; as XMWI, for core Q (its own filter and drive)
-XRWQ SWQ DA VSS VSS sg13_lv_nmos w=40u l=0.13u ng=24   ; as XRWI, for core Q (its own filter and drive)
-XPDTQ NB_TAIL_Q ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; as XPDTI, for core Q (its own filter and drive)
+* ---- tail output NB_TAIL, one line for both cores: R_f into C_f, and during D two 24-unit
+* diodes with 24/36 replica switches at their sources (on = DA) and two 24-unit copies from the
+* FAST line. Both tails hang on this one line, so the drive devices' mismatch reaches both alike ----
+XRFI VFT NB_TAIL VSS rppd w=0.5u l=95u                    ; R_f ~50 kohm a core, 25 kohm with XRFQ: with C_f, pole ~0.5 MHz on mirror noise
+XRFQ VFT NB_TAIL VSS rppd w=0.5u l=95u
+XCFI VSS NB_TAIL VSS VSS sg13_lv_nmos w=250u l=2u ng=50   ; C_f ~6 pF MOS a core (inverted at ~0.6 V, 5 um fingers: low ESR);
+XCFQ VSS NB_TAIL VSS VSS sg13_lv_nmos w=250u l=2u ng=50   ; with 2 x (Cc + Cg) ~15 pF: 0.1 pC moves NB_TAIL 1.1%
+XMPFI NB_TAIL GPF SF VDD sg13_lv_pmos w=97.6u l=0.3u ng=24 ; FAST copy, 24 units +1.7% (trims the diode's drop to VFT's): 1.2 mA
+XMPFQ NB_TAIL GPF SF VDD sg13_lv_pmos w=97.6u l=0.3u ng=24
+XMWI NB_TAIL NB_TAIL SWI VSS sg13_lv_nmos w=48u l=0.5u ng=24 ; wide diode, 24 units a core: ~1 ns recovery from the CORE_EN kick
+XMWQ NB_TAIL NB_TAIL SWQ VSS sg13_lv_nmos w=48u l=0.5u ng=24
+XRWI SWI DA VSS VSS sg13_lv_nmos w=40u l=0.13u ng=24      ; its source switch: 24 fingers like XRT's (24/36 of the tail switch)
+XRWQ SWQ DA VSS VSS sg13_lv_nmos w=40u l=0.13u ng=24
+XPDTI NB_TAIL ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; power-down pull-downs
+XPDTQ NB_TAIL ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * ---- buffer / detector reference NB_BUF (the sinks have no source switch: bare unit diode) ----
 XMPB NB_BUF VP SS VDD sg13_lv_pmos w=4u l=0.3u           ; 1 unit copy: 50 uA
@@ -119,7 +119,8 @@ XS2 VPV EN M2D VSS sg13_lv_nmos w=2u l=0.13u
 XMPV0 VPV VPV VDD VDD sg13_lv_pmos w=16u l=0.3u ng=4      ; wide PMOS diode: VSG ~0.45 V
 XPUV VPV EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMPV AS VPV VDD VDD sg13_lv_pmos w=16u l=0.3u ng=4        ; 1:1 copy into A
-XSPV A ENB AS VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XSPV A ENB AS VDD sg13_lv_pmos w=6u l=0.3u ng=2           ; off in power-down: 1.9 nA at fast_hot (4.5 nA at l=0.13u),
+*                                                           ; and 6u keeps its 0.1 V drop at slow_cold
 XRV A AD VSS rppd w=0.5u l=3u                             ; ~1.6 kohm, 80 mV: sets the level (0.92 V tt); +-10% of
 *                                                           ; a small I*R offsets the follower's own spread
 XMD AD AD VSS VSS sg13_lv_nmos w=2u l=0.5u                ; unit diode: cancels M3's VGS (same density)

@@ -157,7 +157,50 @@ bench that showed them; all are schematic simulations (ngspice 45, IHP SG13G2 mo
   Fix: the gate at VDD in power-down. Its well tied to VB_VAR forward-biased the drain junction;
   back at VDD, which makes VB_VAR follow VDD at about 0.3 V/V (open).
 - **The drive-phase head switch at l = 0.13 um** leaked 140 nA at fast_hot. Fix: l = 0.3 um,
-  35 nA. The block's power-down current is still 216 nA at fast_hot against its 150 nA share.
+  35 nA.
+- **Power-down current 216 nA at fast_hot against the block's 150 nA share (open).** A deck of the
+  block alone, powered down at fast_hot into the bias bench's loads, lists every device's current.
+  Half of it flows through wide PMOS devices that stay off with their gates at VDD. The FAST head
+  HS feeds 61 nA through the FAST copies into NB_TAIL and NB_BUF, and the VB_VAR
+  shunts M5 and M5B (under HB) feed 49 nA into VB_VAR. NMOS switches under nodes held at VDD carry
+  most of the rest (S1F under GPF 17 nA, S4 and the drive-phase gate under X 16 nA, S1 to S3 9 nA),
+  and the inverter chain about 37 nA. Three properties of sg13_lv at fast_hot limit what sizing can
+  do. An off NMOS leaks more at longer L (1.9 nA/um at 0.13 um, 13 nA/um at 0.5 um, in 1 to 2 um
+  fingers), so longer NMOS switches make it worse. An off PMOS leaks less at longer L, but its
+  leakage per unit of on-conductance is flat from L = 0.3 um up. Two off PMOS in series cut the
+  leakage by half at most, because their middle node settles only 14 to 21 mV below VDD. The large
+  leakers are therefore set by the conductance that the wake-up needs at the slow corners, and
+  every cut tried on them slowed the wake-up or moved a level (table below, bias bench). Fix so
+  far: the I*R mirror's switch SPV at l = 0.3 um (6 um wide for the same 0.1 V drop at
+  slow_cold), 214 nA, with every other bias figure within 0.05 points of its old value and every
+  vbloop margin within 0.2 deg (bias bench at the four corners).
+
+  | change tried | power-down at fast_hot | cost |
+  |---|---|---|
+  | HS and HSS at half width | -15 nA | steady tail current 1.6% low at slow_cold, 2.8% at slow_hot |
+  | HS alone at half width | -15 nA | tail pre-charge 1.5% low at slow_hot (0.4% before) |
+  | HB at 100 um and a drain switch on M5B | -20 nA | VB_VAR 10.4% low 10 ns after BIAS_EN at slow_hot (2.0% before), 4.4% at slow_cold (0.9%) |
+  | HB at 220 um in 22 um fingers | -18 nA | VB_VAR 2.3% low 10 ns after BIAS_EN at slow_hot (2.0% before) |
+  | S1F as two 16 um devices in series | -9 nA | tail gate 7.9% low at the late edge at slow_cold (6.3% before) |
+  | S4BP at l = 0.3 um | -4 nA | tail gate 10.2% low at the late edge at slow_hot (9.7% before) |
+  | PMOS drain switches on the FAST copies | -40 nA | their source is the output (0.62 V), so at slow_cold they need about 260 um each to pass 1.2 mA with 0.1 V |
+  | HS and HSS halved, HB in 22 um fingers, S1F stacked, S4BP at 0.3 um | 166 nA | at slow_hot tail current 2.8% low, tail gate 10.5% low at the late edge, VB_VAR 2.4% low |
+
+  Reaching 150 nA needs a pre-charge path that does not hang 270 um of PMOS copies under a 500 um
+  head from VDD, or a share of about 215 nA. The macro then draws 1.14 uA in power-down at
+  fast_hot against its 2 uA limit (pd bench).
+- **VB_VAR follows VDD at about 0.3 V/V (open, not rebuilt).** Operating points of the block at
+  1.08 and 1.32 V, with one cause removed at a time, split the slope at tt: M4's well on VDD
+  0.08 V/V, the I*R mirror's channel-length modulation 0.03 V/V, and M4's own drain 0.14 V/V
+  (0.32 V/V at fast_hot). X sits one VSG of M5 below VDD, so M4's VSD shrinks as VDD rises and M4
+  runs into triode (at fast_hot it is there). A supply-independent VB_VAR therefore needs gain
+  between X and M5's gate, or an error amplifier in place of the flipped follower, with its own
+  compensation. A process-independent one would further need the level to come from IREF times a
+  resistor alone, with IREF made on chip against the same resistor type. The present level holds a
+  PMOS VSG, which tracks the varactors' inversion knees, so taking it out would move the bias groups
+  against their knees by the PMOS threshold spread. M4's well on VB_VAR alone (with a well switch
+  for power-down) gives 0.23 V/V at tt and 0.38 V/V at fast_hot and lowers the level by 45 mV, so
+  it was not built.
 
 ## Drawn core (layout/qvco_cores.py)
 
