@@ -16,7 +16,7 @@ XM2D TN TP CS VSS sg13_lv_nmos w=8u l=0.13u ng=4
 XM2E TN TP CS VSS sg13_lv_nmos w=8u l=0.13u ng=4
 
 * tail, switch and keeper
-XMT CS TG XS VSS sg13_lv_nmos w=124u l=1u ng=62   ; 2 mA; L = 1 um for matching
+XMT CS TG XS VSS sg13_lv_nmos w=124u l=1u ng=8   ; 2 mA; L = 1 um for matching
 XMS XS ENS VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12   ; about 10 ohm on
 XMK CS NB_TAIL VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4   ; 0.2 mA holds CS near 0.7 V before CORE_EN, too little to start the core
 
@@ -43,18 +43,18 @@ XCP3 TP VP3 cap_cmim w=24.5u l=24.5u
 XCN1 TN VN1 cap_cmim w=24.5u l=24.5u
 XCN2 TN VN2 cap_cmim w=24.5u l=24.5u
 XCN3 TN VN3 cap_cmim w=24.5u l=24.5u
-XVP1A VP1 VT VP1 VDD sg13_lv_pmos w=18u l=1u ng=9   ; L = 1 um for matching
-XVP1B VP1 VT VP1 VDD sg13_lv_pmos w=18u l=1u ng=9
-XVP2A VP2 VT VP2 VDD sg13_lv_pmos w=18u l=1u ng=9
-XVP2B VP2 VT VP2 VDD sg13_lv_pmos w=18u l=1u ng=9
-XVP3A VP3 VT VP3 VDD sg13_lv_pmos w=18u l=1u ng=9
-XVP3B VP3 VT VP3 VDD sg13_lv_pmos w=18u l=1u ng=9
-XVN1A VN1 VT VN1 VDD sg13_lv_pmos w=18u l=1u ng=9
-XVN1B VN1 VT VN1 VDD sg13_lv_pmos w=18u l=1u ng=9
-XVN2A VN2 VT VN2 VDD sg13_lv_pmos w=18u l=1u ng=9
-XVN2B VN2 VT VN2 VDD sg13_lv_pmos w=18u l=1u ng=9
-XVN3A VN3 VT VN3 VDD sg13_lv_pmos w=18u l=1u ng=9
-XVN3B VN3 VT VN3 VDD sg13_lv_pmos w=18u l=1u ng=9
+XVP1A VP1 VT VP1 VDD sg13_lv_pmos w=18u l=1u ng=3   ; L = 1 um for matching
+XVP1B VP1 VT VP1 VDD sg13_lv_pmos w=18u l=1u ng=3
+XVP2A VP2 VT VP2 VDD sg13_lv_pmos w=18u l=1u ng=3
+XVP2B VP2 VT VP2 VDD sg13_lv_pmos w=18u l=1u ng=3
+XVP3A VP3 VT VP3 VDD sg13_lv_pmos w=18u l=1u ng=3
+XVP3B VP3 VT VP3 VDD sg13_lv_pmos w=18u l=1u ng=3
+XVN1A VN1 VT VN1 VDD sg13_lv_pmos w=18u l=1u ng=3
+XVN1B VN1 VT VN1 VDD sg13_lv_pmos w=18u l=1u ng=3
+XVN2A VN2 VT VN2 VDD sg13_lv_pmos w=18u l=1u ng=3
+XVN2B VN2 VT VN2 VDD sg13_lv_pmos w=18u l=1u ng=3
+XVN3A VN3 VT VN3 VDD sg13_lv_pmos w=18u l=1u ng=3
+XVN3B VN3 VT VN3 VDD sg13_lv_pmos w=18u l=1u ng=3
 XRP1 VB_VAR VP1 VSS rppd w=0.5u l=11u   ; R_var about 6 kohm: a small loss on the tank
 XRP2 B2 VP2 VSS rppd w=0.5u l=11u
 XRP3 B3 VP3 VSS rppd w=0.5u l=11u

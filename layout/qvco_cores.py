@@ -26,7 +26,7 @@ POWER = ("VDD", "VSS")
 TANK_PORTS = ("IP_T", "IN_T", "QP_T", "QN_T")
 # The pair rows leave IN_T about 1 fF under IP_T, so the N tank bridges are drawn wider to even
 # them; set again from the extracted netlist whenever the pair rows or the bands change.
-N_TANK_BRIDGE = 0.42
+N_TANK_BRIDGE = 0.7
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -190,13 +190,15 @@ class Pin:
     stack "m1": Via1 in the region, Metal2 strap, Via2 onto a Metal3 track.
     stack "m5": Via4 in the region, Metal4 strap, Via3 onto the track.
     stack "tm1": TopVia1 and Via4 in the region (a Metal5 island), then as "m5".
+    A wall pin's strap runs on through its whole track zone, as a shield between its neighbours' straps.
     """
 
-    def __init__(self, net, x0, y0, x1, y1, side, stack="m1"):
+    def __init__(self, net, x0, y0, x1, y1, side, stack="m1", wall=False):
         self.net, self.x0, self.y0, self.x1, self.y1, self.side, self.stack = net, x0, y0, x1, y1, side, stack
+        self.wall = wall
 
     def moved(self, dx, dy):
-        return Pin(self.net, self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy, self.side, self.stack)
+        return Pin(self.net, self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy, self.side, self.stack, self.wall)
 
 
 class Part:
@@ -207,7 +209,7 @@ class Part:
         self.pins, self.extra, self.nwell, self.mirror = pins, extra, nwell, mirror
 
     def mirrored(self):
-        pins = [Pin(p.net, -p.x1, p.y0, -p.x0, p.y1, p.side, p.stack) for p in self.pins]
+        pins = [Pin(p.net, -p.x1, p.y0, -p.x0, p.y1, p.side, p.stack, p.wall) for p in self.pins]
         extra = [(layer, -x1, y0, -x0, y1) for layer, x0, y0, x1, y1 in self.extra]
         return Part(self.cell, -self.x1, -self.x0, self.y0, self.y1, pins, extra, self.nwell, not self.mirror)
 
@@ -248,12 +250,13 @@ def rppd_part(drawing, w, l, bottom_net, top_net):
     return Part(cell, box.left / 1000, box.right / 1000, box.bottom / 1000, box.top / 1000, pins, [])
 
 
-def tap_part(drawing, kind, height, net):
-    """A ptap1 or ntap1 strip 1 um wide, strapped up to its supply."""
+def tap_part(drawing, kind, height, net, walls=False):
+    """A ptap1 or ntap1 strip 1 um wide, strapped up to its supply (and down, as walls, if asked)."""
     cell = drawing.pcell(kind, {"w": "1u", "l": text_um(height)})
     metal = drawing.shapes_of(cell, "Metal1")[0]
     centre = (metal[0] + metal[2]) / 2
-    pins = [Pin(net, snap(centre - 0.2), metal[1], snap(centre + 0.2), metal[3], "up")]
+    sides = ("up", "down") if walls else ("up",)
+    pins = [Pin(net, snap(centre - 0.2), metal[1], snap(centre + 0.2), metal[3], side, wall=walls) for side in sides]
     box = cell.bbox()
     return Part(cell, box.left / 1000, box.right / 1000, 0, height, pins, [], nwell=(kind == "ntap1"))
 
@@ -297,6 +300,7 @@ def layout_rows(drawing, rows, nets, draw=True):
     """
     y = 0.0
     routed, tracks, nwells = [], [], []
+    outer = None
     for row in rows:
         widths = [p.x1 - p.x0 for p in row.parts]
         total = sum(widths) + row.gap * (len(row.parts) - 1)
@@ -325,8 +329,12 @@ def layout_rows(drawing, rows, nets, draw=True):
             keys = {slot(pin) for pin, _ in moved if pin.side == side}
             if any(k[0] == 1 for k in keys) and any(k[0] == 2 for k in keys):
                 keys.add((1.5, "VSS", "shield"))
+            # and one more at the bottom when the row below ends on the other core's tracks
+            if side == "down" and keys and outer is not None and {outer, max(k[0] for k in keys)} == {1, 2}:
+                keys.add((3, "VSS", "shield"))
             keys = sorted(keys, key=zone_order)
             zones[side] = keys
+        outer = zones["up"][-1][0] if zones["up"] else None
         height = lambda keys: sum(track_width(k[1]) + TRACK_GAP for k in keys)
         base = snap(y + ZONE_MARGIN + height(zones["down"]) - low)
         levels = {}
@@ -368,7 +376,9 @@ def layout_rows(drawing, rows, nets, draw=True):
             entry = found.setdefault((pin.net, y0, half), [pin.net, y0, y1, pin.x0, pin.x1, half])
             entry[3], entry[4] = min(entry[3], pin.x0), max(entry[4], pin.x1)
             if draw:
-                routed.append((pin, (y0, y1)))
+                ends = [v for (side, _), level in levels.items() if side == pin.side for v in level]
+                reach = (max(ends) if pin.side == "up" else min(ends)) if pin.wall else None
+                routed.append((pin, (y0, y1, reach)))
         tracks += found.values()
         for (side, key), (y0, y1) in levels.items():
             if key[2] == "shield":
@@ -388,7 +398,7 @@ def bridged_nets(tracks, nets):
 
 
 def draw_pin(drawing, pin, track):
-    t0, t1 = track
+    t0, t1, reach = track
     if pin.stack == "m1":
         placed = drawing.vias("Via1", pin.x0, pin.y0, pin.x1, pin.y1, 0.01, 0.055)
         strap, via = "Metal2", "Via2"
@@ -397,7 +407,8 @@ def draw_pin(drawing, pin, track):
             drawing.vias("TopVia1", pin.x0, pin.y0, pin.x1, pin.y1, 0.42, 0.42)
         placed = drawing.vias("Via4", pin.x0, pin.y0, pin.x1, pin.y1, 0.05, 0.05)
         strap, via = "Metal4", "Via3"
-    drawing.box(strap, pin.x0, min(placed[1] - 0.05, t0), pin.x1, max(placed[3] + 0.05, t1))
+    low, high = (min(t0, reach), max(t1, reach)) if reach is not None else (t0, t1)
+    drawing.box(strap, pin.x0, min(placed[1] - 0.05, low), pin.x1, max(placed[3] + 0.05, high))
     drawing.vias(via, pin.x0, t0, pin.x1, t1, 0.01, 0.055)
 
 
@@ -475,7 +486,8 @@ def plan(drawing, devices, circuits):
             right = []
             for group in band:
                 right += [mos(get(far, groups[group][unit])), tap_p(height)]
-            out.append(Row(left + [tap_p(height)] + right + [dummy(varactor, "VDD"), tap_p(height)], name="varactors"))
+            centre = tap_part(drawing, "ntap1", height, "VDD", walls=True)
+            out.append(Row(left + [centre] + right + [dummy(varactor, "VDD"), tap_p(height)], name="varactors"))
         return out
 
     def band_rows(side, above):
@@ -503,17 +515,28 @@ def plan(drawing, devices, circuits):
         b = mos(tail[far], ng=fingers, w=finger * fingers)
         left = [builder(get("I", n)) for n, builder in end]
         right = [builder(get("Q", n)) for n, builder in reversed(end)]
-        rows.append(Row(left + [tap_n(finger), dummy(tail["I"], "VSS"), a, tap_n(finger), b,
-                                dummy(tail["I"], "VSS"), tap_n(finger)] + right, name="tails"))
+        wall = lambda: tap_part(drawing, "ptap1", finger, "VSS", walls=True)
+        rows.append(Row(left + [wall(), dummy(tail["I"], "VSS"), a, wall(), b,
+                                dummy(tail["I"], "VSS"), wall()] + right, name="tails"))
 
     rows.append(bridges())
 
-    # cross-coupled pairs: a checkerboard of the two cores (rows and columns even), each core's two
-    # sides split so that their centroids lie closest, core Q the mirror image of core I
+    # cross-coupled pairs: two cores in pairs of columns (IQQI along a row, the next row the other
+    # way round), each core's two sides split so that their centroids lie closest, core Q the
+    # mirror image of core I
+    # A VSS tap with wall straps stands between every two neighbours of different cores, whose
+    # outer strips are both common-source nodes.
     ones, twos = names(r"XM1[A-Z]"), names(r"XM2[A-Z]")
     count = len(ones)
     lines, columns = (4, count) if count % 2 == 0 else (2, 2 * count)
-    slots = [(r, c) for r in range(lines) for c in range(columns) if (r + c) % 2 == 0]
+    half = columns // 2
+
+    def pair_core(r, c):
+        if c >= half:
+            return "Q" if pair_core(r, columns - 1 - c) == "I" else "I"
+        return "I" if ((c + 1) // 2 + r) % 2 == 0 else "Q"
+
+    slots = [(r, c) for r in range(lines) for c in range(columns) if pair_core(r, c) == "I"]
     best = min(itertools.combinations(range(len(slots)), count), key=lambda pick: split_offset(slots, pick, 8 // lines))
     print(f"qvco_cores.py: pair sides: centroid offset {split_offset(slots, best, 8 // lines):.2f} slot widths")
     grid = [[None] * columns for _ in range(lines)]
@@ -522,9 +545,15 @@ def plan(drawing, devices, circuits):
         name = firsts.pop(0) if index in best else seconds.pop(0)
         grid[r][c], grid[r][columns - 1 - c] = ("I", name), ("Q", name)
     sample = get("I", ones[0])
+    finger = size(sample, "w") / int(sample["params"].get("ng", "1"))
     pair_rows = []
     for line in grid:
-        parts = [dummy(sample, "VSS")] + [mos(get(*item)) for item in line] + [dummy(sample, "VSS")]
+        parts = [dummy(sample, "VSS")]
+        for c, item in enumerate(line):
+            if c > 0 and line[c - 1][0] != item[0]:
+                parts.append(tap_part(drawing, "ptap1", finger, "VSS", walls=True))
+            parts.append(mos(get(*item)))
+        parts.append(dummy(sample, "VSS"))
         pair_rows.append(Row(parts, name="pairs"))
     ring_width = max(sum(p.x1 - p.x0 for p in r.parts) + DEVICE_GAP * (len(r.parts) - 1) for r in pair_rows) + 8.0
     ring = lambda: Row([Part(drawing.pcell("ptap1", {"w": text_um(snap(ring_width)), "l": "1u"}),
@@ -565,6 +594,10 @@ def place_part(drawing, part, dx, base):
 
 def critical(net):
     return bool(re.search(r"_T$|^CS|_TG$|_V[PN]\d+$", net))
+
+
+def tank_family(net):
+    return bool(re.search(r"_T$|_V[PN]\d+$", net))
 
 
 def build():
@@ -691,6 +724,19 @@ def build():
             if (net, side) in spans:
                 extend(net, side, bottom, bottom)
 
+    # run every tank and varactor trunk of a core over the same span
+    # The other core's tracks, bridges and shelf tracks cross these trunks at about 0.09 fF a
+    # crossing; when each crossing meets the P and the N trunks alike, the couplings cancel
+    # differentially, where P-only crossings pulled the quadrature by up to 8 deg.
+    for core in "IQ":
+        for side in "LR":
+            family = [key for key in spans if key[1] == side and nets.core(key[0]) == core and tank_family(key[0])]
+            if family:
+                low = min(spans[key][0] for key in family)
+                high = max(spans[key][1] for key in family)
+                for key in family:
+                    spans[key] = (low, high)
+
     # give each trunk the span of its mirror image
     # Twin bridges sit at different heights, so a trunk ending at its own bridge would be longer
     # or shorter than its twin's; each trunk runs on to its twin's end instead.
@@ -699,27 +745,44 @@ def build():
                            max(high, spans.get((nets.swap(net), mirror[side]), (low, high))[1]))
              for (net, side), (low, high) in spans.items()}
 
-    # columns of the left channel, critical nets innermost; the right channel mirrors it twin for twin
+    # columns of the left channel: core I's critical nets innermost, then core Q's, then the rest;
+    # the right channel mirrors it twin for twin
+    # A VSS shield column runs between the groups, and a column is shared only within its group:
+    # a few fF between core I's and core Q's trunks pull the quadrature by degrees.
     edge = max(max(abs(r.x0), abs(r.x1)) for r in rows) + 2.0
     left_nets = [net for net, side in spans if side == "L"]
     right_nets = [net for net, side in spans if side == "R"]
     for net in right_nets:
         if (nets.swap(net), "L") not in spans:
             sys.exit(f"qvco_cores.py: {net} has a right trunk but its twin none on the left")
+
+    def group(net):
+        if net in POWER:
+            return 3
+        if not critical(net):
+            return 2
+        return 0 if nets.core(net) == "I" else 1
+
     rank = {"I": 1, "": 2, "Q": 3}
-    left_nets.sort(key=lambda n: (n in POWER, not critical(n), not n.endswith("_T"), rank[nets.core(n)], nets.canon(n)))
-    columns, trunks = [], {}
+    left_nets.sort(key=lambda n: (group(n), not n.endswith("_T"), rank[nets.core(n)], nets.canon(n)))
+    columns, trunks, shields = [], {}, []
     for net in left_nets:
         low, high = spans[(net, "L")]
         twin = spans.get((nets.swap(net), "R"))
         if twin:
             low, high = min(low, twin[0]), max(high, twin[1])
         width = POWER_TRUNK_WIDTH if net in POWER else TRUNK_WIDTH
-        column = next((c for c in columns if c["width"] == width and
+        if columns and columns[-1]["group"] != group(net) and group(net) < 3:
+            start = snap(columns[-1]["end"] + TRUNK_GAP)
+            shields.append((start, snap(start + TRUNK_WIDTH)))
+            columns.append({"width": TRUNK_WIDTH, "start": start, "end": snap(start + TRUNK_WIDTH),
+                            "used": [(-1e9, 1e9)], "group": -1})
+        column = next((c for c in columns if c["width"] == width and c["group"] == group(net) and
                        all(high + COLUMN_CLEAR < a or low - COLUMN_CLEAR > b for a, b in c["used"])), None)
         if column is None:
             start = columns[-1]["end"] + TRUNK_GAP if columns else edge
-            column = {"width": width, "start": snap(start), "end": snap(start + width), "used": []}
+            column = {"width": width, "start": snap(start), "end": snap(start + width), "used": [],
+                      "group": group(net)}
             columns.append(column)
         column["used"].append((low, high))
         trunks.setdefault(net, {})["L"] = (snap(-column["end"]), snap(-column["start"]))
@@ -768,6 +831,17 @@ def build():
         drawing.box("Metal3", min(xs) - (0 if sides else 0.05), y0, max(xs) + (0 if sides else 0.05), y1)
         for side in sides:
             drawing.vias("Via3", ends[side][0], y0, ends[side][1], y1, 0.05, 0.055)
+        if net == "VSS":
+            for start, end in shields:
+                for s0, s1 in ((-end, -start), (start, end)):
+                    if min(xs) <= s0 and s1 <= max(xs):
+                        drawing.vias("Via3", s0, y0, s1, y1, 0.05, 0.055)
+
+    # shield columns between the trunk groups, on VSS
+    low, high = spans[("VSS", "L")]
+    for start, end in shields:
+        drawing.box("Metal4", -end, low, -start, high)
+        drawing.box("Metal4", start, low, end, high)
 
     # trunks over their own spans; port labels at the bottom end, tank ports at the top of their trunk
     for net, ends in trunks.items():
