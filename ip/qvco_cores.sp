@@ -71,8 +71,8 @@ XSN2 B2 ENS VN2 VDD sg13_lv_pmos w=6u l=0.13u ng=2
 XSN3 B3 ENN VN3 VSS sg13_lv_nmos w=3u l=0.13u
 
 * fixed tank capacitance
-XCFP TP VSS cap_cmim w=26.8u l=26.8u
-XCFN TN VSS cap_cmim w=26.8u l=26.8u
+XCFP TP VSS cap_cmim w=22.3u l=22.3u
+XCFN TN VSS cap_cmim w=22.3u l=22.3u
 
 * seed elements, one on each tank node
 XCSP TP SEEDP cap_cmim w=7u l=7u   ; 75 fF: a 1.2 V edge gives about 50 mV

@@ -174,6 +174,25 @@ bench that showed them; all are schematic simulations (ngspice 45, IHP SG13G2 mo
   -87.1 deg at 3.01 GHz (open: 1 to 2 fF between twin nets, and the frequency).
 - **LU.b at the ends of the P-band varactor rows**: the varactor rows' dummy sample was
   overwritten by the pair section, so they got NMOS dummies. Fix: its own name.
+- **The extracted core settled at -86.1 deg (row -91 to -89)** with every twin net within
+  0.1 fF. Cutting the couplings between the cores where they were largest (common-source nodes,
+  adjacent trunks in the channel, 47 down to 30 fF) made it worse, -85.5 deg, and -81.6 deg once
+  the varactors and tails had fewer fingers. Directed runs on that netlist showed the cause: with
+  the 9.6 fF between core I's and core Q's tank and varactor nets moved to VSS the core settled
+  at -89.0 deg, while moving the other 23 fF changed nothing. These couplings did not cancel
+  differentially. A track crossing the other core's trunk adds about 0.09 fF, and the tracks,
+  bridges and MIM shelf tracks of the P varactor band crossed only the other core's P trunks (P to
+  P 5.4 fF, P to N none). Such a coupling loads one core and feeds the other, and with a lock
+  range of about 10 MHz a detuning of 3 fF a node turns the phase by 7 deg. Fix: every tank and
+  varactor trunk of a core runs over one span, so that each crossing meets its P and N trunks
+  alike (the differential sum falls to 0.2 fF), core I's and core Q's trunks sit in their own
+  groups behind VSS shield columns, and VSS wall taps and shield tracks separate the two cores'
+  devices and rows. The extracted core then settles at -89.4 deg (cores bench, tt, VTUNE 0.6 V).
+- **The longer trunks lowered the frequency further** (3.02 GHz at VTUNE 1.1 V on the extracted
+  core, 3.41 GHz on the schematic): the wiring of the tank and varactor nodes acts as 310 to
+  400 fF more on each tank node, more where the varactors are small. Fix: fixed tank MIM of
+  22.3 um instead of 26.8 um, so the extracted core tunes from 2.937 to 3.334 GHz at tt, and the
+  schematic's estimated tank wire load raised from 15 to 350 fF to match.
 
 ## Benches
 
