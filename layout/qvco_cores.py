@@ -725,9 +725,9 @@ def build():
                 extend(net, side, bottom, bottom)
 
     # run every tank and varactor trunk of a core over the same span
-    # The other core's tracks, bridges and shelf tracks cross these trunks at about 0.09 fF a
-    # crossing; when each crossing meets the P and the N trunks alike, the couplings cancel
-    # differentially, where P-only crossings pulled the quadrature by up to 8 deg.
+    # Each crossing of the other core's tracks, bridges and shelf tracks (about 0.09 fF) then meets
+    # the P and N trunks alike and cancels differentially. Crossings of one side only pulled the
+    # quadrature by up to 8 deg.
     for core in "IQ":
         for side in "LR":
             family = [key for key in spans if key[1] == side and nets.core(key[0]) == core and tank_family(key[0])]
@@ -745,10 +745,10 @@ def build():
                            max(high, spans.get((nets.swap(net), mirror[side]), (low, high))[1]))
              for (net, side), (low, high) in spans.items()}
 
-    # columns of the left channel: core I's critical nets innermost, then core Q's, then the rest;
-    # the right channel mirrors it twin for twin
-    # A VSS shield column runs between the groups, and a column is shared only within its group:
-    # a few fF between core I's and core Q's trunks pull the quadrature by degrees.
+    # columns of the left channel, core I's critical nets innermost, then core Q's, then the rest
+    # The right channel mirrors it twin for twin. A VSS shield column runs between the groups, and
+    # a column is shared only within its group, because a few fF between core I's and core Q's
+    # trunks pull the quadrature by degrees.
     edge = max(max(abs(r.x0), abs(r.x1)) for r in rows) + 2.0
     left_nets = [net for net, side in spans if side == "L"]
     right_nets = [net for net, side in spans if side == "R"]

@@ -177,22 +177,25 @@ bench that showed them; all are schematic simulations (ngspice 45, IHP SG13G2 mo
 - **The extracted core settled at -86.1 deg (row -91 to -89)** with every twin net within
   0.1 fF. Cutting the couplings between the cores where they were largest (common-source nodes,
   adjacent trunks in the channel, 47 down to 30 fF) made it worse, -85.5 deg, and -81.6 deg once
-  the varactors and tails had fewer fingers. Directed runs on that netlist showed the cause: with
+  the varactors and tails had fewer fingers. Directed runs on that netlist showed the cause. With
   the 9.6 fF between core I's and core Q's tank and varactor nets moved to VSS the core settled
   at -89.0 deg, while moving the other 23 fF changed nothing. These couplings did not cancel
   differentially. A track crossing the other core's trunk adds about 0.09 fF, and the tracks,
-  bridges and MIM shelf tracks of the P varactor band crossed only the other core's P trunks (P to
-  P 5.4 fF, P to N none). Such a coupling loads one core and feeds the other, and with a lock
-  range of about 10 MHz a detuning of 3 fF a node turns the phase by 7 deg. Fix: every tank and
-  varactor trunk of a core runs over one span, so that each crossing meets its P and N trunks
-  alike (the differential sum falls to 0.2 fF), core I's and core Q's trunks sit in their own
-  groups behind VSS shield columns, and VSS wall taps and shield tracks separate the two cores'
-  devices and rows. The extracted core then settles at -89.4 deg (cores bench, tt, VTUNE 0.6 V).
+  bridges and MIM shelf tracks of each varactor band crossed only the other core's trunks of the
+  same side (5.4 fF from P to P and N to N, none from P to N). Such a coupling loads one core and
+  feeds the other, and with a lock range of about 10 MHz a detuning of 3 fF a node turns the
+  phase by 7 deg. Fix: every tank and varactor trunk of a core runs over one span, so that each
+  crossing meets its P and N trunks alike (the differential sum falls to 0.2 fF). Core I's and
+  core Q's trunks sit in their own groups behind VSS shield columns, and VSS wall taps and shield
+  tracks separate the two cores' devices and rows. The extracted core settles at -89.2 deg in
+  `signoff run signoff/qvco_cores.toml` (tt, VTUNE 0.6 V), and at -89.4 and -88.5 deg at VTUNE
+  0.1 and 1.1 V.
 - **The longer trunks lowered the frequency further** (3.02 GHz at VTUNE 1.1 V on the extracted
-  core, 3.41 GHz on the schematic): the wiring of the tank and varactor nodes acts as 310 to
+  core, 3.41 GHz on the schematic). The wiring of the tank and varactor nodes acts as 310 to
   400 fF more on each tank node, more where the varactors are small. Fix: fixed tank MIM of
-  22.3 um instead of 26.8 um, so the extracted core tunes from 2.937 to 3.334 GHz at tt, and the
-  schematic's estimated tank wire load raised from 15 to 350 fF to match.
+  22.3 um instead of 26.8 um. The extracted core then tunes from 2.937 to 3.334 GHz in the cores
+  bench at tt, and the schematic's estimated tank wire load was raised from 15 to 350 fF to
+  match (the schematic macro's tune bench at tt gives 2.902 to 3.390 GHz).
 
 ## Benches
 
