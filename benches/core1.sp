@@ -1,11 +1,12 @@
 core1: one core's frequency against its amplitude over VTUNE
-* One qvco_core with its two tank inductors and 45 fF a tank node (buffer input and wire), its tail
-* biased from a bench unit diode. The swing is moved by the reference current (iref_lo, iref_hi);
-* df/dA is the change of frequency over the change of differential swing, both read over the last
-* 10 cycles of a 40 ns run, at each VTUNE. The other core's common-source node is a bench DC.
+* One qvco_core with its two tank inductors, 45 fF a tank node (buffer input and wire) and wire_c
+* (the drawn core's own wiring), its tail biased from a bench unit diode. The swing is moved by
+* the reference current (iref_lo, iref_hi); df/dA is the change of frequency over the change of
+* differential swing, both read over the last 10 cycles of a 40 ns run, at each VTUNE. The other
+* core's common-source node is a bench DC.
 .include ../ip/qvco_cores.sp
 .include ../ip/tank_inductor.sp
-.param iref=50u vt=0.6 vbv=0.9
+.param iref=50u vt=0.6 vbv=0.9 wire_c=350f
 VDD vdd 0 {vdd}
 IRB vdd nb {iref}
 XDB nb nb 0 0 sg13_lv_nmos w=2u l=0.5u
@@ -24,8 +25,8 @@ RSD sd0 seedp 50
 XC vdd 0 tp tn cs cc nb vtune vbvar ens enn seedp 0 qvco_core
 XLP tp vdd tank_inductor
 XLN tn vdd tank_inductor
-CBP tp 0 45f
-CBN tn 0 45f
+CBP tp 0 {45f+wire_c}
+CBN tn 0 {45f+wire_c}
 .option method=gear reltol=1e-4
 .save v(tp) v(tn)
 .tran 4p 40n

@@ -5,7 +5,7 @@ cs2f: one core's common-source second harmonic against its swing (R4)
 * at the peaks), over the last 8 cycles of 40 ns.
 .include ../ip/qvco_cores.sp
 .include ../ip/tank_inductor.sp
-.param iref=50u vt=0.6
+.param iref=50u vt=0.6 wire_c=350f
 VDD vdd 0 {vdd}
 IRI vdd nbi {iref}
 XDI nbi nbi 0 0 sg13_lv_nmos w=2u l=0.5u
@@ -25,10 +25,10 @@ XL1 ip vdd tank_inductor
 XL2 in vdd tank_inductor
 XL3 qp vdd tank_inductor
 XL4 qn vdd tank_inductor
-CB1 ip 0 45f
-CB2 in 0 45f
-CB3 qp 0 45f
-CB4 qn 0 45f
+CB1 ip 0 {45f+wire_c}
+CB2 in 0 {45f+wire_c}
+CB3 qp 0 {45f+wire_c}
+CB4 qn 0 {45f+wire_c}
 .option method=gear reltol=1e-4
 .save v(ip) v(in) v(xc.csi)
 .tran 4p 40n

@@ -162,8 +162,11 @@ and the sign-off rows are those of signoff/qvco.toml, whose CI figures are in th
        restored at either ENABLE timing.
      - Cores at tt, VTUNE 0.6 V, ten fixed-seed samples: -91.5 to -88.1 deg, sigma 1.16 deg.
        The whole macro (quadrature_mismatch, ten wake samples): -95.5 to -85.0 deg, sigma 3.4 deg,
-       5 of 10 outside the row: open, the macro's added spread not yet broken down. ``make quad``
-       (50 samples at VTUNE 0.2, 0.4, 0.6 V, ten at slow_hot) not run in this change.
+       5 of 10 outside the row; the split runs then found the bias block's two tail lines (see
+       "One tail line for both cores"). With one tail line and the drawn core's wiring in the
+       schematic: -93.7 to -86.0 deg, sigma 2.4 deg, 1 of 10 outside by 0.03 deg, the rest being
+       the cores' own: open. ``make quad`` (50 samples at VTUNE 0.2, 0.4, 0.6 V, ten at slow_hot)
+       not run.
    * - S3
      - blocker
      - The Q seed's delay was an inverter delay, half a period late at the slow corners.
@@ -229,12 +232,76 @@ and the sign-off rows are those of signoff/qvco.toml, whose CI figures are in th
      - major
      - A sigma of 1.3 deg does not close the 4 deg budget.
      - Aim at 1.1 deg; tail area, lock range.
-     - quadrature_mismatch in CI; the cores' own sigma at VTUNE 0.6 V is 1.16 deg (above).
+     - quadrature_mismatch in CI: sigma 2.4 deg over ten wake samples at tt, nearly all from the
+       cores (S2): open.
    * - T5
      - major
      - The plan's CI adds to about 220 CPU-minutes.
      - Long sweeps are make targets (vtune, dfda, quad, crossings); faults aim at the pd bench.
      - CI's wall time in the README.
+
+One tail line for both cores
+----------------------------
+
+A mismatch run split by block (ten wake samples at tt, mismatch on in one block, ``mm_ok=0`` on
+every other device) found the bias block's two tail lines -2.5 to +1.2 mV apart, which spread the
+phase from -91.1 to -85.5 deg (doc/failures.md). The change: qvco_bias drives one line, NB_TAIL,
+with both cores' filters, drive diodes, copies and pull-downs on it, and the top level ties it to
+both cores' tail pins on the line side of each core's R_b. Its written plan was read before it
+was built by a reviewer given only the specification and the plan (U1 to U6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run, and its state
+   * - U1
+     - medium
+     - The plan named no runs. With only the tails' own mismatch left (about 0.5 mV between the
+       tails) and 1.7 deg/mV, the phase sigma from the tails is about 0.8 deg, and more where the
+       lock range is smaller; the budget was not stated.
+     - Runs below; the budget is the architecture's quadrature budget (sigma 1.1 deg from the
+       cores).
+     - Ten wake samples at tt, mismatch in the bias block only, both lines on one drive node:
+       -89.37 to -89.20 deg (was -91.1 to -85.5). Wake at slow_cold on the one line: swing
+       1.22 Vppd, -89.46 deg, lock 37.5 ns. The whole macro at tt (ten samples) before the drawn
+       core's wiring was taken into the schematic: -94.2 to -85.6 deg, 2 outside the row, so the
+       remaining spread is the cores' own (listed open). CI runs the four corners.
+   * - U2
+     - low
+     - The plan called the line the AC ground of the coupling path at about 2 ohm at 2f. The MOS
+       C_f is about 5 ohm as an ideal C and 22 to 28 ohm with the kit's RF model; the 2f return at
+       the tail gate is the tail's own Cg and Cc, with R_b (300 ohm) between it and the line.
+     - Wording only: no comment or document states the line as the coupling's AC ground.
+     - Nothing to run; the coupling is unchanged (cores bench rows).
+   * - U3
+     - low
+     - The plan gave two different time constants for the line (375 ns for R_f C_f and for
+       R_f (C_f + Cc + Cg)).
+     - The documents say only that the line relaxes far more slowly than the wake record.
+     - Nothing to run.
+   * - U4
+     - low
+     - The plan's 1.7 deg/mV and its spread (3.7 mV, 5.6 deg) disagree: 1.5 deg/mV.
+     - doc/failures.md gives 1.5 to 1.7 deg/mV.
+     - Nothing to run.
+   * - U5
+     - low
+     - Renaming the port reaches every file that names NB_TAIL_I or NB_TAIL_Q.
+     - Every file was searched: the top level, its wire loads, the bias and vbloop benches, the
+       README and doc/failures.md. The drawn core keeps its two pins.
+     - The bias, vbloop and wake benches in CI.
+   * - U6
+     - low
+     - Tying the tail gates themselves (inside R_b) would sum the two 2f signals, which are 180
+       deg apart in quadrature, and remove the coupling.
+     - The tie is on the line side of each R_b, in the top level; each duplicated device is its
+       own instance.
+     - cores_quadrature and quadrature rows in CI.
 
 Record of ``make vtune``
 ------------------------

@@ -16,7 +16,7 @@ XM2D TN TP CS VSS sg13_lv_nmos w=8u l=0.13u ng=4
 XM2E TN TP CS VSS sg13_lv_nmos w=8u l=0.13u ng=4
 
 * tail, switch and keeper
-XMT CS TG XS VSS sg13_lv_nmos w=124u l=1u ng=8   ; 2 mA; L = 1 um for matching
+XMT CS TG XS VSS sg13_lv_nmos w=98u l=1u ng=8   ; 2 mA; L = 1 um for matching; 12 um fingers carry 30% more per um than 2 um ones
 XMS XS ENS VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12   ; about 10 ohm on
 XMK CS NB_TAIL VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4   ; 0.2 mA holds CS near 0.7 V before CORE_EN, too little to start the core
 

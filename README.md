@@ -16,7 +16,7 @@ are not built yet (see `signoff/pending`).
 ```
  BIAS_EN, FAST, CORE_EN (bench-timed on the 40 MHz clock until the sequencer is built)
         |
- IREF -> qvco_bias --NB_TAIL_I/Q, NB_BUF, NB_DET, VB_VAR--> qvco_cores <- VTUNE
+ IREF -> qvco_bias --NB_TAIL, NB_BUF, NB_DET, VB_VAR--> qvco_cores <- VTUNE
                         CORE_EN -> qvco_seed --SEED_I, SEED_Q (T/4 later)--> |  tanks IP_T IN_T QP_T QN_T
                                    tank_inductor x4 (1.5 nH, Q 10, off the core) -+
               IP_T.. -> qvco_buf x4 -> IP IN QP QN -> mixer switching quads (bench, benches/mixer_quad.sp)
@@ -25,7 +25,7 @@ are not built yet (see `signoff/pending`).
 
 | block | file | job |
 |---|---|---|
-| qvco_bias | ip/qvco_bias.sp | 50 uA reference into unit diodes; filtered tail biases, held stiff by FAST-gated wide diodes until about 10 ns after the CORE_EN edge; buffer and detector biases; VB_VAR (0.91 to 0.94 V) from a compensated flipped voltage follower with a drive phase for the wake-up charge; all outputs to VSS in power-down |
+| qvco_bias | ip/qvco_bias.sp | 50 uA reference into unit diodes; one filtered tail bias line for both cores, held stiff by FAST-gated wide diodes until about 10 ns after the CORE_EN edge; buffer and detector biases; VB_VAR (0.91 to 0.94 V) from a compensated flipped voltage follower with a drive phase for the wake-up charge; all outputs to VSS in power-down |
 | qvco_cores | ip/qvco_cores.sp | one core subcircuit instantiated twice: cross-coupled pair (five devices a side), 2 mA tail at L = 1 um behind a CORE_EN switch, a 0.2 mA keeper on the common-source node, Cc 3 pF to the other core's tail gate, PMOS varactors in three bias groups a side (wells on VDD, taps 0.25 V apart from a 1 kohm rppd string), their nodes tied to the taps until CORE_EN, per-core tuning filter, seed caps on all four tank nodes |
 | tank_inductor | ip/tank_inductor.sp | 1.5 nH with 2.96 ohm (Q 10 at 3.143 GHz): the only ideal L and R |
 | qvco_seed | ip/qvco_seed.sp | seed edges from CORE_EN; SEED_Q an RC delay of kit passives after SEED_I |

@@ -86,6 +86,16 @@ bench that showed them; all are schematic simulations (ngspice 45, IHP SG13G2 mo
   fast_hot 0.16%, tt unchanged at 1.27%. What remains at tt: the cores lock 3 ns after CORE_EN,
   while the swing still grows, and with df/dA at -54 MHz/Vppd (VTUNE 0.6 V) the frequency moves
   about 1% as the swing settles. A larger drive-phase follower (M4B 27 um) made it 1.42%.
+- **Quadrature spread over mismatch (quadrature_mismatch, open).** Ten fixed-seed wake samples at
+  tt. (1) Tail 2 mA at L = 1 um, varactors at L = 1 um, Cc 3 pF (S2): the cores alone give sigma
+  1.16 deg, the macro -95.5 to -85.0 deg, 5 of 10 outside. (2) The two tail lines tied during the
+  drive phase: read as no better on four samples, but a sample-by-sample comparison does not hold
+  once devices are added, because the draws shift. (3) A run split by block found the bias block's
+  two tail lines (sigma 1.7 and 2.4 deg in two split runs, see Bias); with one tail line the macro gives -93.7 to -86.0 deg,
+  1 of 10 outside by 0.03 deg. The split runs give sigma 0.2 deg from the buffers and 0.3 deg from
+  the detector, seed, bench drivers and mixer quads together; the rest is the cores' own (15
+  samples with mismatch in the cores alone, before the drawn core's wiring was added to the
+  schematic: sigma 1.6 deg) against a lock range of 13 to 15 MHz at tt.
 
 ## Seed (ip/qvco_seed.sp)
 
@@ -158,6 +168,18 @@ bench that showed them; all are schematic simulations (ngspice 45, IHP SG13G2 mo
   back at VDD, which makes VB_VAR follow VDD at about 0.3 V/V (open).
 - **The drive-phase head switch at l = 0.13 um** leaked 140 nA at fast_hot. Fix: l = 0.3 um,
   35 nA.
+- **The two tail lines set the cores' currents apart (quadrature_mismatch).** Each core's tail line
+  had its own drive-phase diode and FAST copy. Their mismatch left the lines -2.5 to +1.2 mV apart
+  at the end of the drive phase, and the lines then relax through R_f C_f, which is far longer
+  than the wake record. 1 mV between the lines gave about 5.6 mV of tank swing difference and,
+  through the varactors' df/dA, 1.5 to 1.7 deg of phase: the bias block alone spread the phase
+  from -91.1 to -85.5 deg over ten wake samples at tt (mismatch on in qvco_bias only, `mm_ok=0`
+  on every other device). First fix, rejected: both lines hung on one drive node through a
+  transmission gate each (40 um halves). At tt this cut the spread to 0.05 deg, but at slow_cold
+  the gates' channels pass the common-source ramp's pull through Cc (about 70 uA a line) with
+  110 mV across them, so the lines left the drive phase 100 mV low and the cores woke with
+  0.33 Vppd. Fix: one tail line NB_TAIL for both cores, with both cores' filters, diodes and
+  copies on it. Mismatch in the bias block then moves both tails alike.
 - **Power-down current 216 nA at fast_hot against the block's 150 nA share (open).** A deck of the
   block alone, powered down at fast_hot into the bias bench's loads, lists every device's current.
   Half of it flows through wide PMOS devices that stay off with their gates at VDD. The FAST head
@@ -239,6 +261,14 @@ bench that showed them; all are schematic simulations (ngspice 45, IHP SG13G2 mo
   22.3 um instead of 26.8 um. The extracted core then tunes from 2.937 to 3.334 GHz in the cores
   bench at tt, and the schematic's estimated tank wire load was raised from 15 to 350 fF to
   match (the schematic macro's tune bench at tt gives 2.902 to 3.390 GHz).
+- **Fewer tail fingers raised the tail current by 30%.** The tails went from 62 fingers of 2 um to
+  8 of 15.5 um at the same W and L, and sg13_lv carries more current per um in wide fingers (2.93
+  against 2.24 mA at the tail's bias, tt). The macro drew 10.9 mA, the buffered swing rose from
+  1.28 to 1.44 Vppd toward the coupling's null, and the wake's mismatch run at tt spread from
+  -100.9 to -82.4 deg with five samples never locked. Fix: 98 um in 8 fingers (2.23 mA at that
+  bias; its ratio to the 2 um unit diode is within 5% of the old tail's at ss and ff). The
+  extracted core then settles at -89.9 deg at 3.26 GHz (tt, VTUNE 0.6 V) in `signoff run
+  signoff/qvco_cores.toml`.
 
 ## Benches
 
