@@ -68,8 +68,10 @@ bench that showed them; all are schematic simulations (ngspice 45, IHP SG13G2 mo
   8.6 MHz; (2) Cc 4.5 pF, Ck larger or smaller, the keeper cut to one unit: fast_hot 8.4 to
   8.8 MHz (a smaller Ck lowered it, to 4.6 to 7.2 MHz); (3) the string's taps 0.2 or 0.3 V apart:
   fast_hot 8.4 and 8.8 MHz; (4) the tail at L = 0.5 um: slow_hot 9.7 MHz, no better. Kept: the
-  sizes of (1). In the sign-off run of the final sizes, fast_hot gives 8.1 to 9.4 MHz at VTUNE
-  0.1, 0.5 and 1.1 V and the other corners 10.1 to 18.6 MHz. Listed in signoff/pending.
+  sizes of (1). In the sign-off run of those sizes, fast_hot gave 8.1 to 9.4 MHz at VTUNE 0.1,
+  0.5 and 1.1 V and the other corners 10.1 to 18.6 MHz. With the drawn core's wiring in the
+  schematic and the tails at 98 um in 8 fingers, the cores bench gives 9.3 to 10.6 MHz at
+  fast_hot and 13.0 to 14.9 MHz at tt. Listed in signoff/pending.
 
 - **The cores stopped, or ran starved, when ENABLE came late.** With Cc at 3 pF, the tail gate's
   rise at BIAS_EN pumped the other core's common-source node to 1.4 V; with ENABLE 15 ns after the
