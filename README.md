@@ -49,51 +49,49 @@ are not built yet (see `signoff/pending`).
 ## Results
 
 All figures are schematic (transistor level, with estimated wire loads), from `signoff run
-signoff/qvco.toml` on the circuits of this commit (every locked row and project row at the four
+signoff/qvco.toml` in the CI run named below (every locked row and project row at the four
 corners, the ten fixed-seed mismatch samples at tt). The wake bench runs at VTUNE 0.6 V with
 ENABLE 2 ns after a clock edge and CORE_EN on the next edge, unless a row says otherwise.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| function_typical / function_corners: t_locked_ns | <= 150 | 25.7 | 37.5 | 40.7 | 56.9 |
-| wake_late_enable: t_locked_ns, ENABLE 15 ns after the edge | <= 150 | 19.9 | 34.6 | 38.1 | 44.1 |
-| wake_vtune_ends: t_locked_ns at VTUNE 0.1 / 1.1 V | <= 150 | 31.2 / 25.7 | 37.6 / 37.5 | 38.3 / 39.7 | 45.2 / 49.6 |
-| quadrature: q_phase_deg (settled) | -94 .. -86 | -89.3 | -89.1 | -89.3 | -88.5 |
-| quadrature_vtune_ends: q_phase_deg at VTUNE 0.1 / 1.1 V | -94 .. -86 | -89.6 / -89.3 | -89.6 / -89.4 | -89.4 / -89.3 | -89.7 / -88.5 |
-| swing_i / swing_q: Vppd at the switch gates | >= 0.6 | 1.28 / 1.28 | 1.22 / 1.22 | 1.03 / 1.03 | 1.27 / 1.27 |
-| active_current: idd_ma | <= 16 (tt) | 9.96 | 8.74 | 8.43 | 10.93 |
-| tuning_low: f_min_ghz (VTUNE 0.1 V) | <= 3.0487 | 2.915 | 2.873 | 2.843 | 2.961 |
-| tuning_high: f_max_ghz (VTUNE 1.1 V) | >= 3.2373 | 3.422 | 3.302 | 3.298 | 3.544 |
-| pd_current: idd_ua | <= 2 | 0.029 | 0.0004 | 0.055 | 1.143 |
-| device_stress: vstress_v (VTUNE 0.6 and 0.1 V; 1.20 V at 1.1 V, slow_cold) | <= 1.5 | 1.20 | 1.08 | 1.08 | 1.32 |
-| seed_phase: seed_phase_deg | -135 .. -45 | -91.9 | -126.2 | -115.8 | -68.3 |
-| freq_at_lock: freq_err_lock_pct | <= 0.5 | **1.35** | 0.06 | 0.41 | 0.07 |
-| cores_quadrature: cores q_phase_deg, VTUNE 0.1 / 0.5 / 1.1 V | -91 .. -89 | -89.7 / -89.8 / -89.7 | -89.8 / -89.9 / -89.8 | -89.6 / -89.9 / -89.8 | -89.8 / -89.5 / -89.6 |
-| cores_lock_range: MHz, VTUNE 0.1 / 0.5 / 1.1 V | >= 10 | 12.6 / 13.3 / 14.3 | 16.2 / 18.5 / 18.6 | 10.1 / 12.3 / 14.1 | **9.0 / 8.1 / 9.4** |
+| function_typical / function_corners: t_locked_ns | <= 150 | 25.8 | 36.6 | 39.2 | 49.8 |
+| wake_late_enable: t_locked_ns, ENABLE 15 ns after the edge | <= 150 | 19.3 | 31.6 | 34.8 | 40.9 |
+| wake_vtune_ends: t_locked_ns at VTUNE 0.1 / 1.1 V | <= 150 | 31.2 / 25.4 | 36.6 / 36.7 | 37.6 / 38.5 | 44.2 / 44.6 |
+| quadrature: q_phase_deg (settled) | -94 .. -86 | -89.2 | -89.4 | -89.2 | -88.5 |
+| quadrature_vtune_ends: q_phase_deg at VTUNE 0.1 / 1.1 V | -94 .. -86 | -89.5 / -89.2 | -89.6 / -89.4 | -89.3 / -89.2 | -89.6 / -88.3 |
+| swing_i / swing_q: Vppd at the switch gates | >= 0.6 | 1.28 / 1.29 | 1.26 / 1.26 | 1.03 / 1.03 | 1.24 / 1.24 |
+| active_current: idd_ma | <= 16 (tt) | 9.98 | 8.97 | 8.41 | 10.77 |
+| tuning_low: f_min_ghz (VTUNE 0.1 V) | <= 3.0487 | 2.909 | 2.866 | 2.836 | 2.957 |
+| tuning_high: f_max_ghz (VTUNE 1.1 V) | >= 3.2373 | 3.408 | 3.289 | 3.284 | 3.533 |
+| pd_current: idd_ua | <= 2 | 0.029 | 0.0004 | 0.055 | 1.144 |
+| device_stress: vstress_v (VTUNE 0.6 and 0.1 V) | <= 1.5 | 1.20 | 1.08 | 1.08 | 1.32 |
+| seed_phase: seed_phase_deg | -135 .. -45 | -91.5 | -125.6 | -115.4 | -68.1 |
+| freq_at_lock: freq_err_lock_pct | <= 0.5 | **1.30** | 0.12 | 0.37 | 0.22 |
+| cores_quadrature: cores q_phase_deg, VTUNE 0.1 / 0.5 / 1.1 V | -91 .. -89 | -89.7 / -89.7 / -89.7 | -89.7 / -89.9 / -89.8 | -89.5 / -89.8 / -89.7 | -89.8 / -89.5 / -89.6 |
+| cores_lock_range: MHz, VTUNE 0.1 / 0.5 / 1.1 V | >= 10 | 13.0 / 14.3 / 14.9 | 17.0 / 19.4 / 18.6 | 10.7 / 13.5 / 15.2 | **9.3 / 9.4** / 10.6 |
 | det_threshold: trip_static_vppd | 0.28 .. 0.57 | 0.441 | 0.435 | 0.440 | 0.451 |
-| vbvar_loop / vbvar_loop_drive: phase margin, deg | >= 45 | 64.9 / 57.6 | 71.8 / 51.6 | 86.6 / 59.3 | 88.7 / 87.8 |
+| vbvar_loop / vbvar_loop_drive: phase margin, deg | >= 45 | 64.9 / 57.7 | 71.9 / 51.6 | 86.4 / 59.2 | 88.9 / 87.9 |
 
 Mismatch, ten fixed-seed samples at tt (quadrature_mismatch, -94 to -86 deg): q_phase_deg from
--95.5 to -85.0 (sigma 3.4 deg), **5 of 10 outside**; two of them are not locked within the
-130 ns record. The cores alone give sigma 1.16 deg over ten samples (benches/cores.sp), so most
-of the macro's spread comes from outside the cores and is not yet broken down. The planted circuit fault
-(tests/faults/buf_header_detector_gate.patch) is caught by pd_current (10.2 uA at fast_hot), and
-the planted layout fault (tests/faults/layout_substrate_tie_net.patch) by LVS.
+-93.7 to -85.97 (sigma 2.4 deg), **1 of 10 outside** by 0.03 deg; every sample locks within the
+record. Runs with mismatch on in one block at a time put nearly all of this spread in the cores'
+own devices (doc/failures.md). The planted circuit fault (tests/faults/buf_header_detector_gate.patch)
+is caught by pd_current, and the planted layout fault (tests/faults/layout_substrate_tie_net.patch)
+by LVS.
 
-The drawn core (`signoff run signoff/qvco_cores.toml`) is DRC clean and LVS matched, 457 x 343 um
-with 3.2 pF of wiring. On its extracted netlist the cores bench at tt, VTUNE 0.6 V gives
--86.1 deg (row -91 to -89), 3.04 GHz and a 10.3 MHz lock range: about 47 fF of wiring couples
-core I to core Q where their devices sit side by side, and the wiring lowers the frequency by 6
-to 9% (the fixed MIM is sized for the schematic). The macro's rows are therefore judged on the
-schematic core. Not yet measured: t_ready_ns and q_phase_ready_deg (they come with the
-sequencer), the model's figures and the logic's figures. Every unmet row and every part not built
-is in `signoff/pending` with its reason.
+The drawn core (`signoff run signoff/qvco_cores.toml`) is DRC clean and LVS matched, 440 x 379 um
+with 3.49 pF of wiring and 251 MOS fingers. On its extracted netlist the cores bench at tt, VTUNE
+0.6 V gives -89.9 deg (row -91 to -89, extracted), 3.26 GHz and a 9.9 MHz lock range. The
+schematic stands in for that wiring with 350 fF on each tank node. The macro's rows are judged on
+the schematic core (see `layout_in_macro` in `signoff/pending`). Not yet measured: t_ready_ns and
+q_phase_ready_deg (they come with the sequencer), the model's figures and the logic's figures.
+Every unmet row and every part not built is in `signoff/pending` with its reason.
 
-CI (`.ci/run` on a clean clone with an empty HOME) took 1601 s of wall time on 8 cores for commit
-7ca5899 and gave the same figures as the table above. `make check` runs the two configurations side
-by side. The drawn core's cores bench on its extracted netlist takes about 19 minutes of it. A wake
-run is 3 to 5 minutes of one ngspice thread on the schematic, and three to five times that on the
-extracted core. CI's wall time is printed at the end of `.ci/run`.
+CI (`.ci/run` on a clean clone with an empty HOME) took 1018 s of wall time on 8 cores for commit
+9475d35 and gave the figures above. `make check` runs the two configurations side by side; the
+drawn core's cores bench on its extracted netlist takes about 7 minutes of it. A wake run is 3 to 5
+minutes of one ngspice thread. CI's wall time is printed at the end of `.ci/run`.
 
 ![drawn core](doc/qvco_cores_layout.png)
 
