@@ -15,9 +15,12 @@ wake:
 	$(SIGNOFF) sim signoff/qvco.toml wake --corner $(CORNER) --samples 0 --out build/wake-$(CORNER)
 
 # mismatch: 50 samples at tt at VTUNE 0.2, 0.4 and 0.6 V, and ten at slow_hot
+# both runs go ahead when the first misses a row; the target fails if either did
 quad:
-	$(SIGNOFF) sim signoff/qvco.toml wake --corner tt --samples 50 --at vtune_v=0.2,0.4,0.6 --out build/quad-tt
-	$(SIGNOFF) sim signoff/qvco.toml wake --corner slow_hot --samples 10 --out build/quad-slow_hot
+	@status=0; \
+	$(SIGNOFF) sim signoff/qvco.toml wake --corner tt --samples 50 --at vtune_v=0.2,0.4,0.6 --out build/quad-tt || status=1; \
+	$(SIGNOFF) sim signoff/qvco.toml wake --corner slow_hot --samples 10 --out build/quad-slow_hot || status=1; \
+	exit $$status
 
 tune:
 	$(SIGNOFF) sim signoff/qvco.toml tune --corner $(CORNER) --samples 0 --out build/tune-$(CORNER)

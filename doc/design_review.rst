@@ -165,8 +165,8 @@ and the sign-off rows are those of signoff/qvco.toml, whose CI figures are in th
        5 of 10 outside the row; the split runs then found the bias block's two tail lines (see
        "One tail line for both cores"). With one tail line and the drawn core's wiring in the
        schematic: -93.7 to -86.0 deg, sigma 2.4 deg, 1 of 10 outside by 0.03 deg, the rest being
-       the cores' own: open. ``make quad`` (50 samples at VTUNE 0.2, 0.4, 0.6 V, ten at slow_hot)
-       not run.
+       the cores' own: open. ``make quad``: 12 of 150 samples outside at tt (VTUNE 0.2, 0.4,
+       0.6 V), none of ten at slow_hot (record below).
    * - S3
      - blocker
      - The Q seed's delay was an inverter delay, half a period late at the slow corners.
@@ -363,3 +363,52 @@ in frequency). It was stopped after 33 of its 44 points to free the machine: slo
      - -89.76 / -0.00 / 14.6
      - -89.83 / -0.00 / 18.7
      - not run
+
+Record of ``make quad``
+-----------------------
+
+One run of ``make quad`` on the circuits of commit 9475d35 (schematic, the wake bench with ENABLE 2
+ns after the edge): fifty fixed-seed samples at tt at each of three VTUNE points and ten at
+slow_hot at VTUNE 0.6 V. Settled phase of Q against I in degrees; the row quadrature_mismatch asks
+for -94 to -86. The first ten samples at VTUNE 0.6 V are CI's. Sample 43 at VTUNE 0.4 and 0.6 V
+does not lock within the record (-83.8 and -83.9 deg); every other sample locks within 62 ns at tt
+and 45 ns at slow_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, VTUNE (V)
+     - samples
+     - range
+     - mean
+     - sigma
+     - outside the row
+   * - tt, 0.2
+     - 50
+     - -94.9 to -85.1
+     - -90.1
+     - 2.4
+     - 4
+   * - tt, 0.4
+     - 50
+     - -94.8 to -83.8
+     - -89.5
+     - 2.4
+     - 5
+   * - tt, 0.6
+     - 50
+     - -93.9 to -83.9
+     - -89.5
+     - 2.2
+     - 3
+   * - slow_hot, 0.6
+     - 10
+     - -92.0 to -86.4
+     - -89.9
+     - 1.8
+     - 0
+
+Twelve of the 150 samples at tt fall outside the row (8%), as a sigma of 2.3 deg about -89.7 deg
+predicts. The architecture's budget needs 1.1 deg, so the cores' phase sensitivity to their own
+mismatch must come down about twofold, through a larger lock range or better matched tanks;
+quadrature_mismatch stays open in signoff/pending.

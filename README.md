@@ -76,7 +76,9 @@ ENABLE 2 ns after a clock edge and CORE_EN on the next edge, unless a row says o
 Mismatch, ten fixed-seed samples at tt (quadrature_mismatch, -94 to -86 deg): q_phase_deg from
 -93.7 to -85.97 (sigma 2.4 deg), **1 of 10 outside** by 0.03 deg; every sample locks within the
 record. Runs with mismatch on in one block at a time put nearly all of this spread in the cores'
-own devices (doc/failures.md). The planted circuit fault (tests/faults/buf_header_detector_gate.patch)
+own devices (doc/failures.md). `make quad` gives 12 of 150 samples outside the row at tt
+(VTUNE 0.2, 0.4 and 0.6 V, sigma 2.2 to 2.4 deg) and none of ten at slow_hot (record in
+doc/design_review.rst). The planted circuit fault (tests/faults/buf_header_detector_gate.patch)
 is caught by pd_current, and the planted layout fault (tests/faults/layout_substrate_tie_net.patch)
 by LVS.
 

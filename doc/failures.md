@@ -296,3 +296,9 @@ bench that showed them; all are schematic simulations (ngspice 45, IHP SG13G2 mo
   newer decks: results computed with vectors, or `meas` output sent to /dev/null.
 - **A vector made by `let` after the first analysis vanished at the next one**: it belongs to that
   analysis's plot. Fix: make the vectors that span analyses before the first one.
+- **`make quad` stopped after its first run.** `signoff sim` exits non-zero when a row is missed,
+  so the slow_hot run never started. Fix: the target runs both and fails at the end if either
+  missed a row.
+- **A probe of a net that the deck does not save voids the run.** A copy of the wake deck for the
+  split mismatch runs measured the tail gates without saving them, and signoff dropped every
+  figure of those runs. Fix: the probed nets were added to its `.save` list.
