@@ -367,7 +367,8 @@ in frequency). It was stopped after 33 of its 44 points to free the machine: slo
 Record of ``make quad``
 -----------------------
 
-One run of ``make quad`` on the circuits of commit 9475d35 (schematic, the wake bench with ENABLE 2
+The two runs of ``make quad`` (the slow_hot one by hand with the target's command, after the first
+had stopped the target) on the circuits of commit 9475d35 (schematic, the wake bench with ENABLE 2
 ns after the edge): fifty fixed-seed samples at tt at each of three VTUNE points and ten at
 slow_hot at VTUNE 0.6 V. Settled phase of Q against I in degrees; the row quadrature_mismatch asks
 for -94 to -86. The first ten samples at VTUNE 0.6 V are CI's. Sample 43 at VTUNE 0.4 and 0.6 V
