@@ -75,7 +75,8 @@ XPDT VFT ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; power-down pull-down
 XRFI VFT NB_TAIL VSS rppd w=0.5u l=95u                    ; R_f ~50 kohm a core, 25 kohm with XRFQ: with C_f, pole ~0.5 MHz on mirror noise
 XRFQ VFT NB_TAIL VSS rppd w=0.5u l=95u
 XCFI VSS NB_TAIL VSS VSS sg13_lv_nmos w=250u l=2u ng=50   ; C_f ~6 pF MOS a core (inverted at ~0.6 V, 5 um fingers: low ESR);
-XCFQ VSS NB_TAIL VSS VSS sg13_lv_nmos w=250u l=2u ng=50   ; with 2 x (Cc + Cg) ~15 pF: 0.1 pC moves NB_TAIL 1.1%
+*                                                           ; with 2 x (Cc + Cg) ~15 pF: 0.1 pC moves NB_TAIL 1.1%
+XCFQ VSS NB_TAIL VSS VSS sg13_lv_nmos w=250u l=2u ng=50
 XMPFI NB_TAIL GPF SF VDD sg13_lv_pmos w=97.6u l=0.3u ng=24 ; FAST copy, 24 units +1.7% (trims the diode's drop to VFT's): 1.2 mA
 XMPFQ NB_TAIL GPF SF VDD sg13_lv_pmos w=97.6u l=0.3u ng=24
 XMWI NB_TAIL NB_TAIL SWI VSS sg13_lv_nmos w=48u l=0.5u ng=24 ; wide diode, 24 units a core: ~1 ns recovery from the CORE_EN kick

@@ -71,7 +71,7 @@ XSN2 B2 ENS VN2 VDD sg13_lv_pmos w=6u l=0.13u ng=2
 XSN3 B3 ENN VN3 VSS sg13_lv_nmos w=3u l=0.13u
 
 * fixed tank capacitance
-XCFP TP VSS cap_cmim w=22.3u l=22.3u
+XCFP TP VSS cap_cmim w=22.3u l=22.3u   ; with about 350 fF of drawn wiring a node: 2.9 to 3.4 GHz at tt
 XCFN TN VSS cap_cmim w=22.3u l=22.3u
 
 * seed elements, one on each tank node

@@ -1,8 +1,8 @@
 # Design failures
 
 Each failure met while designing stopstart_qvco: what failed, its cause, its fix. Figures name the
-bench that showed them; all are schematic simulations (ngspice 45, IHP SG13G2 models) through
-`signoff sim`.
+bench that showed them. They are schematic simulations (ngspice 45, IHP SG13G2 models) through
+`signoff sim` unless the entry names an extracted core or a deck of its own.
 
 ## Cores (ip/qvco_cores.sp)
 
@@ -265,12 +265,12 @@ bench that showed them; all are schematic simulations (ngspice 45, IHP SG13G2 mo
   match (the schematic macro's tune bench at tt gives 2.902 to 3.390 GHz).
 - **Fewer tail fingers raised the tail current by 30%.** The tails went from 62 fingers of 2 um to
   8 of 15.5 um at the same W and L, and sg13_lv carries more current per um in wide fingers (2.93
-  against 2.24 mA at the tail's bias, tt). The macro drew 10.9 mA, the buffered swing rose from
-  1.28 to 1.44 Vppd toward the coupling's null, and the wake's mismatch run at tt spread from
-  -100.9 to -82.4 deg with five samples never locked. Fix: 98 um in 8 fingers (2.23 mA at that
-  bias; its ratio to the 2 um unit diode is within 5% of the old tail's at ss and ff). The
-  extracted core then settles at -89.9 deg at 3.26 GHz (tt, VTUNE 0.6 V) in `signoff run
-  signoff/qvco_cores.toml`.
+  against 2.24 mA at the tail's bias, tt, in an operating point of the two devices alone). The
+  macro drew 10.9 mA, the buffered swing rose from 1.28 to 1.44 Vppd toward the coupling's null,
+  and the wake's mismatch run at tt spread from -100.9 to -82.4 deg with five samples never locked.
+  Fix: 98 um in 8 fingers (2.23 mA at that bias; its ratio to the 2 um unit diode is within 5% of
+  the old tail's at ss and ff). The extracted core then settles at -89.9 deg at 3.26 GHz (tt, VTUNE
+  0.6 V) in `signoff run signoff/qvco_cores.toml`.
 
 ## Benches
 
