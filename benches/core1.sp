@@ -22,7 +22,8 @@ VENN enn0 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
 RENN enn0 enn 50
 VSD sd0 0 pwl(0 0 2.05n 0 2.1n {vdd})
 RSD sd0 seedp 50
-XC vdd 0 tp tn cs cc nb vtune vbvar ens enn seedp 0 qvco_core
+XC vdd 0 tp tn cs cc nb vtune vbvar ens enn seedp 0
++ tg vtc vp1 vp2 vp3 vn1 vn2 vn3 qvco_core
 XLP tp vdd tank_inductor
 XLN tn vdd tank_inductor
 CBP tp 0 {45f+wire_c}

@@ -28,13 +28,7 @@ XBQN VDD VSS QN_T QN NB_BUF qvco_buf
 XDET VDD VSS QP QN IP IN NB_DET TRIP qvco_det
 
 * estimated wire loads
-* The tank loads stand for the drawn core's wiring, tank and varactor nodes together: the
-* extracted core tunes as the schematic one does with 310 fF (VTUNE 0.1 V) to 400 fF (1.1 V)
-* more on each tank node.
-XWTIP IP_T VSS cparasitic c=350f
-XWTIN IN_T VSS cparasitic c=350f
-XWTQP QP_T VSS cparasitic c=350f
-XWTQN QN_T VSS cparasitic c=350f
+* The tank nodes carry none: the drawn core's own wiring comes with its extracted netlist.
 XWOIP IP VSS cparasitic c=10f
 XWOIN IN VSS cparasitic c=10f
 XWOQP QP VSS cparasitic c=10f

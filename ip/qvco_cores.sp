@@ -1,7 +1,10 @@
 * QVCO cores
 
-* One NMOS LC core. CS is its own common-source node, CC the other core's.
+* One NMOS LC core. CS is its own common-source node, CC the other core's. TG, VT and the varactor
+* nodes are pins only so that benches probe them by the same name on the schematic and on the
+* extracted core; nothing outside connects to them.
 .subckt qvco_core VDD VSS TP TN CS CC NB_TAIL VTUNE VB_VAR ENS ENN SEEDP SEEDN
++ TG VT VP1 VP2 VP3 VN1 VN2 VN3
 
 * cross-coupled pair
 XM1A TP TN CS VSS sg13_lv_nmos w=8u l=0.13u ng=4   ; five of 8 um a side
@@ -90,6 +93,8 @@ XE2P ENS ENN VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8   ; two tail switches, two 
 XE2N ENS ENN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4
 
 * cores
-XI VDD VSS IP_T IN_T CSI CSQ NB_TAIL_I VTUNE VB_VAR ENS ENN SEED_I VSS qvco_core
-XQ VDD VSS QP_T QN_T CSQ CSI NB_TAIL_Q VTUNE VB_VAR ENS ENN SEED_Q VSS qvco_core
+XI VDD VSS IP_T IN_T CSI CSQ NB_TAIL_I VTUNE VB_VAR ENS ENN SEED_I VSS
++ TGI VTI VPI1 VPI2 VPI3 VNI1 VNI2 VNI3 qvco_core
+XQ VDD VSS QP_T QN_T CSQ CSI NB_TAIL_Q VTUNE VB_VAR ENS ENN SEED_Q VSS
++ TGQ VTQ VPQ1 VPQ2 VPQ3 VNQ1 VNQ2 VNQ3 qvco_core
 .ends qvco_cores

@@ -7,8 +7,8 @@ each into the other's tail gate, which holds them 90 degrees apart. The macro wa
 power-down to locked quadrature, I leading Q, in tens of nanoseconds: it seeds both cores itself,
 and the order of the two seed edges sets Q lagging I.
 
-The circuits are transistor level. The core is drawn (`layout/qvco_cores.py`) and signed off on
-its own; the macro's rows are judged on the schematic. The sequencer, the model and the datasheet
+The circuits are transistor level. The core is drawn (`layout/qvco_cores.py`), signed off on its
+own, and the macro's rows are judged on its extracted netlist with the other blocks' schematics. The sequencer, the model and the datasheet
 are not built yet (see `signoff/pending`).
 
 ## Block diagram
@@ -31,7 +31,7 @@ are not built yet (see `signoff/pending`).
 | qvco_seed | ip/qvco_seed.sp | seed edges from CORE_EN; SEED_Q an RC delay of kit passives after SEED_I |
 | qvco_buf | ip/qvco_buf.sp | NMOS source follower per phase, 1.2 mA sink, PMOS header for power-down |
 | qvco_det | ip/qvco_det.sp | AC-coupled peak rectifier on Q (dummy on I), replica threshold, comparator, blanking timer, TRIP |
-| qvco | ip/qvco.sp | top level, with estimated wire loads (kit cparasitic) |
+| qvco | ip/qvco.sp | top level, with estimated loads (kit cparasitic) on the wires between blocks; the core's own wiring comes with its extracted netlist |
 
 ## Pins
 

@@ -302,3 +302,9 @@ bench that showed them. They are schematic simulations (ngspice 45, IHP SG13G2 m
 - **A probe of a net that the deck does not save voids the run.** A copy of the wake deck for the
   split mismatch runs measured the tail gates without saving them, and signoff dropped every
   figure of those runs. Fix: the probed nets were added to its `.save` list.
+- **The wake deck's probes of the core's inner nets did not exist on the extracted core.** Its
+  netlist is flat, so the schematic's `xq.xcores.xi.tg` is `xi_tg` there, and the device_stress
+  and tail-gate figures could not be read once the layout key was set. Fix: the probed nets (tail
+  gate, tuning node, the six varactor nodes) are pins of qvco_core, named at the qvco_cores level
+  (TGI, VTI, VPI1 and so on), so the same probe names hold on the schematic and on the extracted
+  core; nothing else connects to those pins.
