@@ -39,11 +39,11 @@ XTRN trb trip 0 0 sg13_lv_nmos w=0.5u l=0.13u
 .option method=gear reltol=1e-4
 .save v(ena) v(core_en) v(ip) v(in) v(qp) v(qn) v(xli.sgp) v(xli.sgn) v(xlq.sgp) v(xlq.sgn)
 + i(VSUP) v(vdd) v(xq.ip_t) v(xq.in_t) v(xq.qp_t) v(xq.qn_t) v(xq.xcores.csi) v(xq.xcores.csq)
-+ v(xq.xcores.tgi) v(xq.xcores.ens) v(xq.seed_i)
-+ v(xq.xcores.vti) v(xq.xcores.vpi1) v(xq.xcores.vpi2) v(xq.xcores.vpi3)
-+ v(xq.xcores.vni1) v(xq.xcores.vni2) v(xq.xcores.vni3)
-+ v(xq.xcores.vtq) v(xq.xcores.vpq1) v(xq.xcores.vpq2) v(xq.xcores.vpq3)
-+ v(xq.xcores.vnq1) v(xq.xcores.vnq2) v(xq.xcores.vnq3)
++ v(xq.xcores.xi_tg) v(xq.xcores.ens) v(xq.seed_i)
++ v(xq.xcores.xi_vt) v(xq.xcores.xi_vp1) v(xq.xcores.xi_vp2) v(xq.xcores.xi_vp3)
++ v(xq.xcores.xi_vn1) v(xq.xcores.xi_vn2) v(xq.xcores.xi_vn3)
++ v(xq.xcores.xq_vt) v(xq.xcores.xq_vp1) v(xq.xcores.xq_vp2) v(xq.xcores.xq_vp3)
++ v(xq.xcores.xq_vn1) v(xq.xcores.xq_vn2) v(xq.xcores.xq_vn3)
 .tran 5p 130n
 .control
 set num_threads=1
@@ -77,20 +77,20 @@ foreach t ip_t in_t qp_t qn_t
   let s = abs(v(xq.$t) - v(vdd))
   let sm = (s gt sm)*s + (s le sm)*sm
 end
-foreach node vpi1 vpi2 vpi3 vni1 vni2 vni3
-  let s = abs(v(xq.xcores.$node) - v(xq.xcores.vti))
+foreach node xi_vp1 xi_vp2 xi_vp3 xi_vn1 xi_vn2 xi_vn3
+  let s = abs(v(xq.xcores.$node) - v(xq.xcores.xi_vt))
   let sm = (s gt sm)*s + (s le sm)*sm
 end
-foreach node vpq1 vpq2 vpq3 vnq1 vnq2 vnq3
-  let s = abs(v(xq.xcores.$node) - v(xq.xcores.vtq))
+foreach node xq_vp1 xq_vp2 xq_vp3 xq_vn1 xq_vn2 xq_vn3
+  let s = abs(v(xq.xcores.$node) - v(xq.xcores.xq_vt))
   let sm = (s gt sm)*s + (s le sm)*sm
 end
 let vstress_v = vecmax(sm)
 echo "vstress_v = $&vstress_v"
 
 * tail gate at the CORE_EN edge against its settled value; seed against the tail switch gates
-meas tran nbt_e1 find v(xq.xcores.tgi) when v(core_en)=0.6 rise=1
-meas tran nbt_end avg v(xq.xcores.tgi) from=120n to=130n
+meas tran nbt_e1 find v(xq.xcores.xi_tg) when v(core_en)=0.6 rise=1
+meas tran nbt_end avg v(xq.xcores.xi_tg) from=120n to=130n
 let tail_gate_err_pct = 100*(nbt_e1-nbt_end)/nbt_end
 echo "tail_gate_err_pct = $&tail_gate_err_pct"
 meas tran t_sw when v(xq.xcores.ens)=0.6 rise=1

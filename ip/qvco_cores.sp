@@ -1,8 +1,8 @@
 * QVCO cores
 
 * One NMOS LC core. CS is its own common-source node, CC the other core's. TG, VT and the varactor
-* nodes are pins only so that benches probe them by the same name on the schematic and on the
-* extracted core; nothing outside connects to them.
+* nodes are pins only so that benches probe them by one name on the schematic and on the extracted
+* core; nothing outside connects to them.
 .subckt qvco_core VDD VSS TP TN CS CC NB_TAIL VTUNE VB_VAR ENS ENN SEEDP SEEDN
 + TG VT VP1 VP2 VP3 VN1 VN2 VN3
 
@@ -82,7 +82,9 @@ XCSP TP SEEDP cap_cmim w=7u l=7u   ; 75 fF: a 1.2 V edge gives about 50 mV
 XCSN TN SEEDN cap_cmim w=7u l=7u
 .ends qvco_core
 
-* Both cores, with one enable driver for the two tail switches.
+* Both cores, with one enable driver for the two tail switches. The cores' probe nets carry the
+* names that the flat extracted netlist gives them (XI_TG for XI's TG), which the drawing script
+* also uses.
 .subckt qvco_cores VDD VSS IP_T IN_T QP_T QN_T NB_TAIL_I NB_TAIL_Q VB_VAR VTUNE CORE_EN
 + SEED_I SEED_Q
 
@@ -94,7 +96,7 @@ XE2N ENS ENN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4
 
 * cores
 XI VDD VSS IP_T IN_T CSI CSQ NB_TAIL_I VTUNE VB_VAR ENS ENN SEED_I VSS
-+ TGI VTI VPI1 VPI2 VPI3 VNI1 VNI2 VNI3 qvco_core
++ XI_TG XI_VT XI_VP1 XI_VP2 XI_VP3 XI_VN1 XI_VN2 XI_VN3 qvco_core
 XQ VDD VSS QP_T QN_T CSQ CSI NB_TAIL_Q VTUNE VB_VAR ENS ENN SEED_Q VSS
-+ TGQ VTQ VPQ1 VPQ2 VPQ3 VNQ1 VNQ2 VNQ3 qvco_core
++ XQ_TG XQ_VT XQ_VP1 XQ_VP2 XQ_VP3 XQ_VN1 XQ_VN2 XQ_VN3 qvco_core
 .ends qvco_cores
