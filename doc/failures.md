@@ -71,7 +71,14 @@ bench that showed them. They are schematic simulations (ngspice 45, IHP SG13G2 m
   sizes of (1). In the sign-off run of those sizes, fast_hot gave 8.1 to 9.4 MHz at VTUNE 0.1,
   0.5 and 1.1 V and the other corners 10.1 to 18.6 MHz. With the drawn core's wiring in the
   schematic and the tails at 98 um in 8 fingers, the cores bench gives 9.3 to 10.6 MHz at
-  fast_hot and 13.0 to 14.9 MHz at tt. Listed in signoff/pending.
+  fast_hot and 13.0 to 14.9 MHz at tt. On the extracted core (CI run of the macro with the layout
+  key) the row gives 6.3 to 13.8 MHz, 6 of 12 points under 10 MHz. Cause, from cores bench runs of
+  the schematic at fast_hot, VTUNE 0.5 V, with the extracted core's wiring added one part at a
+  time as capacitors in a scratch copy of the core: 9.4 MHz as it stands; 7.5 MHz with 164 fF on
+  each common-source node; 8.6 MHz with 102 fF on each tail gate; 6.8 MHz with both, and 6.0 MHz
+  with 35 fF more from each tank node to its common-source node (the extracted core: 6.3 MHz). The
+  wiring on those two nets shunts the second-harmonic coupling, so the next attempt is a drawing
+  with the tails and Cc beside the pair, which shortens both nets. Listed in signoff/pending.
 
 - **The cores stopped, or ran starved, when ENABLE came late.** With Cc at 3 pF, the tail gate's
   rise at BIAS_EN pumped the other core's common-source node to 1.4 V; with ENABLE 15 ns after the
@@ -88,7 +95,7 @@ bench that showed them. They are schematic simulations (ngspice 45, IHP SG13G2 m
   fast_hot 0.16%, tt unchanged at 1.27%. What remains at tt: the cores lock 3 ns after CORE_EN,
   while the swing still grows, and with df/dA at -54 MHz/Vppd (VTUNE 0.6 V) the frequency moves
   about 1% as the swing settles. A larger drive-phase follower (M4B 27 um) made it 1.42%.
-- **Quadrature spread over mismatch (quadrature_mismatch, open).** Ten fixed-seed wake samples at
+- **Quadrature spread over mismatch (quadrature_mismatch, met on the extracted core).** Ten fixed-seed wake samples at
   tt. (1) Tail 2 mA at L = 1 um, varactors at L = 1 um, Cc 3 pF (S2): the cores alone give sigma
   1.16 deg, the macro -95.5 to -85.0 deg, 5 of 10 outside. (2) The two tail lines tied during the
   drive phase: read as no better on four samples, but a sample-by-sample comparison does not hold
@@ -98,6 +105,9 @@ bench that showed them. They are schematic simulations (ngspice 45, IHP SG13G2 m
   the detector, seed, bench drivers and mixer quads together; the rest is the cores' own (15
   samples with mismatch in the cores alone, before the drawn core's wiring was added to the
   schematic: sigma 1.6 deg) against a lock range of 13 to 15 MHz at tt.
+  On the extracted core (the layout key in the macro's configuration) the ten samples give -92.7
+  to -87.2 deg, sigma 1.8 deg, none outside, and the row is met; its `make quad` run on the
+  extracted core is recorded in doc/design_review.rst.
 
 ## Seed (ip/qvco_seed.sp)
 
@@ -305,6 +315,18 @@ bench that showed them. They are schematic simulations (ngspice 45, IHP SG13G2 m
 - **The wake deck's probes of the core's inner nets did not exist on the extracted core.** Its
   netlist is flat, so the schematic's `xq.xcores.xi.tg` is `xi_tg` there, and the device_stress
   and tail-gate figures could not be read once the layout key was set. Fix: the probed nets (tail
-  gate, tuning node, the six varactor nodes) are pins of qvco_core, named at the qvco_cores level
-  (TGI, VTI, VPI1 and so on), so the same probe names hold on the schematic and on the extracted
-  core; nothing else connects to those pins.
+  gate, tuning node, the six varactor nodes) are pins of qvco_core, and the qvco_cores level names
+  them as the flat extraction does (XI_TG, XI_VT, XI_VP1 and so on), so that one probe name holds
+  on the schematic and on the extracted core; nothing else connects to those pins.
+- **The first names for those nets changed the drawn core.** Named TGI, VPI1 and so on, they no
+  longer matched the patterns by which layout/qvco_cores.py picks its critical trunks, and the
+  channel shrank from 34 to 27 columns (seen in the layout log of a CI run, which was stopped).
+  Fix: the names of the flat extraction, which the script already used; the rebuilt GDS equals
+  the previous one on every layer (a KLayout XOR).
+- **The power-down operating point failed at slow_cold on the extracted core** (timestep too
+  small at the first point; every figure of the pd run lost, and so the planted fault's check).
+  Magic extracts each rppd's body as a net of its own that reaches the rest only through its
+  wiring capacitance: 22 such nets in the core, with no DC path. Fix: `rshunt=1e12` in the
+  macro's configuration gives every node 1e12 ohm to ground (at most 1.3 pA a node); the pd
+  bench then gives 0.68 nA at slow_cold and 29.2 nA at tt, where the run without it had given
+  29.2 nA.
