@@ -10,22 +10,25 @@ CROSSINGS := x_slow_cold_hv,x_fast_hot_lv,x_ss_bcs,x_ff_wcs
 
 .PHONY: wake quad tune pd vtune dfda crossings directed layout test check model datasheet
 
+# The macro's benches run on the drawn core's extracted netlist, so they need its GDS.
+GDS := build/layout/qvco_cores.gds
+
 # the wake bench at one corner, nominal devices
-wake:
+wake: $(GDS)
 	$(SIGNOFF) sim signoff/qvco.toml wake --corner $(CORNER) --samples 0 --out build/wake-$(CORNER)
 
 # mismatch: 50 samples at tt at VTUNE 0.2, 0.4 and 0.6 V, and ten at slow_hot
 # both runs go ahead when the first misses a row; the target fails if either did
-quad:
+quad: $(GDS)
 	@status=0; \
 	$(SIGNOFF) sim signoff/qvco.toml wake --corner tt --samples 50 --at vtune_v=0.2,0.4,0.6 --out build/quad-tt || status=1; \
 	$(SIGNOFF) sim signoff/qvco.toml wake --corner slow_hot --samples 10 --out build/quad-slow_hot || status=1; \
 	exit $$status
 
-tune:
+tune: $(GDS)
 	$(SIGNOFF) sim signoff/qvco.toml tune --corner $(CORNER) --samples 0 --out build/tune-$(CORNER)
 
-pd:
+pd: $(GDS)
 	$(SIGNOFF) sim signoff/qvco.toml pd --corner $(CORNER) --samples 0 --out build/pd-$(CORNER)
 
 # the coupled cores at VTUNE 0.1 to 1.1 V in 0.1 V steps, four corners
@@ -47,8 +50,13 @@ directed:
 	$(SIGNOFF) sim benches/directed.toml cs2f --corner tt --samples 0 \
 	  --at iref=3e-5,5e-5,7e-5,9e-5,1.2e-4 --out build/directed
 
-# the drawn core, build/layout/qvco_cores.gds
+# the drawn core, build/layout/qvco_cores.gds: always redrawn by `make layout`, and redrawn for
+# the benches above when its script or netlist is newer
 layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/qvco_cores.py
+
+$(GDS): layout/qvco_cores.py ip/qvco_cores.sp
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/qvco_cores.py
 

@@ -165,8 +165,11 @@ and the sign-off rows are those of signoff/qvco.toml, whose CI figures are in th
        5 of 10 outside the row; the split runs then found the bias block's two tail lines (see
        "One tail line for both cores"). With one tail line and the drawn core's wiring in the
        schematic: -93.7 to -86.0 deg, sigma 2.4 deg, 1 of 10 outside by 0.03 deg, the rest being
-       the cores' own: open. ``make quad``: 12 of 150 samples outside at tt (VTUNE 0.2, 0.4,
-       0.6 V), none of ten at slow_hot (record below).
+       the cores' own. ``make quad``: 12 of 150 samples outside at tt (VTUNE 0.2, 0.4,
+       0.6 V), none of ten at slow_hot (record below). On the extracted core (the macro's rows
+       since the layout key): -92.7 to -87.2 deg, sigma 1.8 deg, none of CI's ten outside, so
+       the row is met; ``make quad`` on it: 11 of 150 outside at tt, none of ten at slow_hot.
+       The 1.1 deg aim stays open (quadrature_yield in signoff/pending).
    * - S3
      - blocker
      - The Q seed's delay was an inverter delay, half a period late at the slow corners.
@@ -179,7 +182,8 @@ and the sign-off rows are those of signoff/qvco.toml, whose CI figures are in th
      - The LO sweeps 10% during wake-up.
      - The varactor nodes are tied to their taps by switches until CORE_EN, then hang on 6 kohm;
        the tuning node has its own 300 ohm and 5 pF a core.
-     - Row freq_at_lock (0.5%): 0.06 to 0.41% at slow_cold, slow_hot and fast_hot, 1.35% at tt,
+     - Row freq_at_lock (0.5%), on the extracted core: 0.04 to 0.21% at slow_cold, slow_hot and
+       fast_hot, 1.01% at tt (schematic: 0.06 to 0.41% and 1.35%),
        where the cores lock 3 ns after CORE_EN while the swing still grows and df/dA moves the
        frequency as it settles: open (three attempts in doc/failures.md). The cores alone (ideal
        VB_VAR) are within 0.2% 10 ns after CORE_EN.
@@ -214,9 +218,11 @@ and the sign-off rows are those of signoff/qvco.toml, whose CI figures are in th
      - blocker
      - A df/dA bound alone does not bound the pull-in; the lock range needs a floor of 10 MHz.
      - As S1 and S2.
-     - Row cores_lock_range (10 MHz) at VTUNE 0.1, 0.5 and 1.1 V at every corner: 10.1 to
-       18.6 MHz at tt, slow_cold and slow_hot, 8.1 to 9.4 MHz at fast_hot (four attempts in
-       doc/failures.md): open.
+     - Row cores_lock_range (10 MHz) at VTUNE 0.1, 0.5 and 1.1 V at every corner: on the
+       schematic 10.1 to 18.6 MHz at tt, slow_cold and slow_hot and 8.1 to 9.4 MHz at fast_hot; on
+       the extracted core 6.3 to 13.8 MHz, 6 of 12 points under 10 MHz, the wiring of the
+       common-source nodes and tail gates taking the difference (four attempts and the runs that
+       split the wiring's share in doc/failures.md): open.
    * - T2
      - blocker
      - ENABLE late in the cycle leaves the bias too little time.
@@ -232,8 +238,9 @@ and the sign-off rows are those of signoff/qvco.toml, whose CI figures are in th
      - major
      - A sigma of 1.3 deg does not close the 4 deg budget.
      - Aim at 1.1 deg; tail area, lock range.
-     - quadrature_mismatch in CI: sigma 2.4 deg over ten wake samples at tt, nearly all from the
-       cores (S2): open.
+     - quadrature_mismatch in CI: sigma 2.4 deg over ten wake samples at tt on the schematic,
+       nearly all from the cores (S2); 1.8 deg on the extracted core, none outside the row. The
+       1.1 deg aim is not reached.
    * - T5
      - major
      - The plan's CI adds to about 220 CPU-minutes.
@@ -302,6 +309,27 @@ was built by a reviewer given only the specification and the plan (U1 to U6).
      - The tie is on the line side of each R_b, in the top level; each duplicated device is its
        own instance.
      - cores_quadrature and quadrature rows in CI.
+
+The macro on the extracted core
+-------------------------------
+
+Since commit bc0d150 the macro's configuration carries the drawn core's layout key, so that every
+row of signoff/qvco.toml runs on the core's extracted netlist (capacitance only) with the tank
+inductors re-attached, and the top level's 350 fF tank wire estimate is gone; the cores bench
+takes ``wire_c = 0`` in those rows. The wake deck's probes of the core's inner nets (tail gate,
+tuning node, varactor nodes) read pins of qvco_core named as the flat extraction names them, and
+``rshunt`` gives the 22 capacitor-only nets of the extraction (the rppd bodies) a DC path. Changes
+from the schematic core in the CI run of 9562872 against that of 9475d35 (README):
+
+* quadrature_mismatch is met on CI's ten samples: -92.7 to -87.2 deg, sigma 1.8 deg (was -93.7
+  to -85.97, sigma 2.4 deg, 1 outside). Over the 150 samples of ``make quad`` (record below) 11
+  fall outside, as on the schematic.
+* cores_lock_range falls by about a third: 6.3 to 13.8 MHz, 6 of 12 points under 10 MHz. Runs
+  of the schematic core with the extracted wiring added as capacitors put it on the
+  common-source nodes (164 fF) and tail gates (102 fF) (doc/failures.md). Still open.
+* freq_at_lock at tt is 1.01% (was 1.30%). Still open.
+* tuning_high at slow_hot is 3.260 GHz against 3.2373 (0.7% margin); the lock times grow at the
+  slow and fast corners (43.6 to 58.9 ns against 36.6 to 49.8 ns), all within 150 ns.
 
 Record of ``make vtune``
 ------------------------
@@ -412,4 +440,49 @@ and 45 ns at slow_hot.
 Twelve of the 150 samples at tt fall outside the row (8%), as a sigma of 2.3 deg about -89.7 deg
 predicts. The architecture's budget needs 1.1 deg, so the cores' phase sensitivity to their own
 mismatch must come down about twofold, through a larger lock range or better matched tanks;
-quadrature_mismatch stays open in signoff/pending.
+quadrature_mismatch stayed open in signoff/pending on the schematic.
+
+The run of ``make quad`` on the extracted core (commit 9562872, the layout key in the macro's
+configuration), the same fixed seeds and settings. Sample 15 does not lock within the record at
+any of the three VTUNE points (-81.1, -81.5 and -83.7 deg), and sample 19 at VTUNE 0.2 V
+(-95.2 deg); every other sample locks within 45 ns at tt and 57 ns at slow_hot. The target
+exited non-zero, since its tt run missed the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, VTUNE (V)
+     - samples
+     - range
+     - mean
+     - sigma
+     - outside the row
+   * - tt, 0.2
+     - 50
+     - -95.2 to -81.1
+     - -89.8
+     - 2.8
+     - 6
+   * - tt, 0.4
+     - 50
+     - -94.6 to -81.5
+     - -89.6
+     - 2.6
+     - 4
+   * - tt, 0.6
+     - 50
+     - -93.8 to -83.7
+     - -89.7
+     - 2.1
+     - 1
+   * - slow_hot, 0.6
+     - 10
+     - -92.6 to -87.0
+     - -89.7
+     - 1.6
+     - 0
+
+Eleven of the 150 samples at tt fall outside the row (7%), about as on the schematic. The ten
+samples that CI draws all fall inside (-92.7 to -87.2 deg), so the row quadrature_mismatch passes
+in CI, while the spread over 150 samples (sigma 2.1 to 2.8 deg) is still about twice the
+architecture's 1.1 deg; the project's pending list keeps this as quadrature_yield.

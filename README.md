@@ -8,8 +8,8 @@ power-down to locked quadrature, I leading Q, in tens of nanoseconds: it seeds b
 and the order of the two seed edges sets Q lagging I.
 
 The circuits are transistor level. The core is drawn (`layout/qvco_cores.py`), signed off on its
-own, and the macro's rows are judged on its extracted netlist with the other blocks' schematics. The sequencer, the model and the datasheet
-are not built yet (see `signoff/pending`).
+own, and the macro's rows are judged on its extracted netlist with the other blocks' schematics.
+The sequencer, the model and the datasheet are not built yet (see `signoff/pending`).
 
 ## Block diagram
 
@@ -48,52 +48,61 @@ are not built yet (see `signoff/pending`).
 
 ## Results
 
-All figures are schematic (transistor level, with estimated wire loads), from `signoff run
-signoff/qvco.toml` in the CI run named below (every locked row and project row at the four
-corners, the ten fixed-seed mismatch samples at tt). The wake bench runs at VTUNE 0.6 V with
-ENABLE 2 ns after a clock edge and CORE_EN on the next edge, unless a row says otherwise.
+Figures from `signoff run signoff/qvco.toml` in the CI run of commit 9562872 (every locked row and
+project row at the four corners, the ten fixed-seed mismatch samples at tt). They are
+**extracted**: the drawn core's extracted netlist (Magic, capacitance only) with the tank
+inductors re-attached and the other blocks' schematics, with estimated loads on the wires between
+blocks. The last column is the **schematic** figure at tt (the schematic core with a 350 fF
+estimate of its tank wiring) from the CI run of commit 9475d35. The wake bench runs at VTUNE 0.6 V
+with ENABLE 2 ns after a clock edge and CORE_EN on the next edge, unless a row says otherwise.
 
-| row | limit | tt | slow_cold | slow_hot | fast_hot |
-|---|---|---|---|---|---|
-| function_typical / function_corners: t_locked_ns | <= 150 | 25.8 | 36.6 | 39.2 | 49.8 |
-| wake_late_enable: t_locked_ns, ENABLE 15 ns after the edge | <= 150 | 19.3 | 31.6 | 34.8 | 40.9 |
-| wake_vtune_ends: t_locked_ns at VTUNE 0.1 / 1.1 V | <= 150 | 31.2 / 25.4 | 36.6 / 36.7 | 37.6 / 38.5 | 44.2 / 44.6 |
-| quadrature: q_phase_deg (settled) | -94 .. -86 | -89.2 | -89.4 | -89.2 | -88.5 |
-| quadrature_vtune_ends: q_phase_deg at VTUNE 0.1 / 1.1 V | -94 .. -86 | -89.5 / -89.2 | -89.6 / -89.4 | -89.3 / -89.2 | -89.6 / -88.3 |
-| swing_i / swing_q: Vppd at the switch gates | >= 0.6 | 1.28 / 1.29 | 1.26 / 1.26 | 1.03 / 1.03 | 1.24 / 1.24 |
-| active_current: idd_ma | <= 16 (tt) | 9.98 | 8.97 | 8.41 | 10.77 |
-| tuning_low: f_min_ghz (VTUNE 0.1 V) | <= 3.0487 | 2.909 | 2.866 | 2.836 | 2.957 |
-| tuning_high: f_max_ghz (VTUNE 1.1 V) | >= 3.2373 | 3.408 | 3.289 | 3.284 | 3.533 |
-| pd_current: idd_ua | <= 2 | 0.029 | 0.0004 | 0.055 | 1.144 |
-| device_stress: vstress_v (VTUNE 0.6 and 0.1 V) | <= 1.5 | 1.20 | 1.08 | 1.08 | 1.32 |
-| seed_phase: seed_phase_deg | -135 .. -45 | -91.5 | -125.6 | -115.4 | -68.1 |
-| freq_at_lock: freq_err_lock_pct | <= 0.5 | **1.30** | 0.12 | 0.37 | 0.22 |
-| cores_quadrature: cores q_phase_deg, VTUNE 0.1 / 0.5 / 1.1 V | -91 .. -89 | -89.7 / -89.7 / -89.7 | -89.7 / -89.9 / -89.8 | -89.5 / -89.8 / -89.7 | -89.8 / -89.5 / -89.6 |
-| cores_lock_range: MHz, VTUNE 0.1 / 0.5 / 1.1 V | >= 10 | 13.0 / 14.3 / 14.9 | 17.0 / 19.4 / 18.6 | 10.7 / 13.5 / 15.2 | **9.3 / 9.4** / 10.6 |
-| det_threshold: trip_static_vppd | 0.28 .. 0.57 | 0.441 | 0.435 | 0.440 | 0.451 |
-| vbvar_loop / vbvar_loop_drive: phase margin, deg | >= 45 | 64.9 / 57.7 | 71.9 / 51.6 | 86.4 / 59.2 | 88.9 / 87.9 |
+| row | limit | tt | slow_cold | slow_hot | fast_hot | tt, schematic |
+|---|---|---|---|---|---|---|
+| function_typical / function_corners: t_locked_ns | <= 150 | 26.7 | 43.6 | 48.5 | 58.9 | 25.8 |
+| wake_late_enable: t_locked_ns, ENABLE 15 ns after the edge | <= 150 | 21.3 | 39.9 | 43.4 | 51.0 | 19.3 |
+| wake_vtune_ends: t_locked_ns at VTUNE 0.1 / 1.1 V | <= 150 | 27.5 / 27.0 | 40.5 / 42.7 | 38.5 / 46.1 | 48.8 / 50.1 | 31.2 / 25.4 |
+| quadrature: q_phase_deg (settled) | -94 .. -86 | -89.6 | -89.7 | -89.4 | -89.3 | -89.2 |
+| quadrature_vtune_ends: q_phase_deg at VTUNE 0.1 / 1.1 V | -94 .. -86 | -89.7 / -89.6 | -89.7 / -89.7 | -89.4 / -89.4 | -89.8 / -89.3 | -89.5 / -89.2 |
+| swing_i / swing_q: Vppd at the switch gates | >= 0.6 | 1.33 / 1.33 | 1.31 / 1.31 | 1.10 / 1.11 | 1.27 / 1.27 | 1.28 / 1.29 |
+| active_current: idd_ma | <= 16 (tt) | 10.01 | | | | 9.98 |
+| tuning_low: f_min_ghz (VTUNE 0.1 V) | <= 3.0487 | 2.943 | 2.909 | 2.883 | 2.981 | 2.909 |
+| tuning_high: f_max_ghz (VTUNE 1.1 V) | >= 3.2373 | 3.355 | 3.266 | 3.260 | 3.446 | 3.408 |
+| pd_current: idd_ua | <= 2 | 0.029 | 0.0007 | 0.056 | 1.144 | 0.029 |
+| device_stress: vstress_v (VTUNE 0.6 and 0.1 V) | <= 1.5 | 1.20 | 1.08 | 1.08 | 1.32 | 1.20 |
+| seed_phase: seed_phase_deg | -135 .. -45 | -95.0 | -127.4 | -119.0 | -69.1 | -91.5 |
+| freq_at_lock: freq_err_lock_pct | <= 0.5 | **1.01** | 0.04 | 0.21 | 0.06 | **1.30** |
+| cores_quadrature: cores q_phase_deg, VTUNE 0.1 / 0.5 / 1.1 V | -91 .. -89 | -89.7 / -89.9 / -89.8 | -89.8 / -90.0 / -89.8 | -89.5 / -89.7 / -89.6 | -89.7 / -89.7 / -89.8 | -89.7 / -89.7 / -89.7 |
+| cores_drift: deg, VTUNE 0.1 / 0.5 / 1.1 V | -1 .. 1 | 0.00 / 0.03 / 0.01 | 0.02 / 0.02 / 0.01 | 0.05 / 0.08 / 0.04 | -0.15 / -0.22 / -0.11 | |
+| cores_lock_range: MHz, VTUNE 0.1 / 0.5 / 1.1 V | >= 10 | 10.5 / **9.8** / 10.6 | 13.7 / 13.5 / 13.8 | **8.6 / 9.0** / 10.2 | **7.4 / 6.3 / 7.3** | 13.0 / 14.3 / 14.9 |
+| det_threshold: trip_static_vppd | 0.28 .. 0.57 | 0.441 | 0.435 | 0.440 | 0.451 | 0.441 |
+| vbvar_loop / vbvar_loop_drive: phase margin, deg | >= 45 | 64.9 / 57.7 | 71.9 / 51.6 | 86.4 / 59.2 | 88.9 / 87.9 | 64.9 / 57.7 |
+
+The det bench holds the detector, and the vbloop bench the bias block with a bench model of the
+cores' varactor-bias network, so their figures are schematic in both runs. tuning_high has 0.7% of margin at slow_hot (3.260 against 3.2373 GHz) and
+tuning_low 2.2% at fast_hot.
 
 Mismatch, ten fixed-seed samples at tt (quadrature_mismatch, -94 to -86 deg): q_phase_deg from
--93.7 to -85.97 (sigma 2.4 deg), **1 of 10 outside** by 0.03 deg; every sample locks within the
-record. Runs with mismatch on in one block at a time put nearly all of this spread in the cores'
-own devices (doc/failures.md). `make quad` gives 12 of 150 samples outside the row at tt
-(VTUNE 0.2, 0.4 and 0.6 V, sigma 2.2 to 2.4 deg) and none of ten at slow_hot (record in
-doc/design_review.rst). The planted circuit fault (tests/faults/buf_header_detector_gate.patch)
+-92.7 to -87.2 deg, mean -90.0, sigma 1.8 deg, none outside (extracted). The schematic core gave
+-93.7 to -85.97 deg (sigma 2.4 deg, 1 of 10 outside) in the run of 9475d35, and `make quad` on
+the schematic 12 of 150 samples outside at tt. On the extracted core `make quad` gives 11 of 150
+samples outside at tt (VTUNE 0.2, 0.4 and 0.6 V, sigma 2.1 to 2.8 deg; sample 15 never locks)
+and none of ten at slow_hot (record in doc/design_review.rst): the ten CI samples pass, but the
+yield is about 93%, listed as quadrature_yield in `signoff/pending`. The planted circuit fault (tests/faults/buf_header_detector_gate.patch)
 is caught by pd_current, and the planted layout fault (tests/faults/layout_substrate_tie_net.patch)
 by LVS.
 
 The drawn core (`signoff run signoff/qvco_cores.toml`) is DRC clean and LVS matched, 440 x 379 um
-with 3.49 pF of wiring and 251 MOS fingers. On its extracted netlist the cores bench at tt, VTUNE
-0.6 V gives -89.9 deg (row -91 to -89, extracted), 3.26 GHz and a 9.9 MHz lock range. The
-schematic stands in for that wiring with 350 fF on each tank node. The macro's rows are judged on
-the schematic core (see `layout_in_macro` in `signoff/pending`). Not yet measured: t_ready_ns and
+with 3.49 pF of wiring and 251 MOS fingers; on its own bench at tt, VTUNE 0.6 V, it settles at
+-89.9 deg (row -91 to -89), 3.26 GHz, with a 9.9 MHz lock range. Its wiring lowers the cores'
+lock range by about a third against the schematic: the common-source nodes and tail gates carry
+164 and 102 fF that shunt the coupling (doc/failures.md). Not yet measured: t_ready_ns and
 q_phase_ready_deg (they come with the sequencer), the model's figures and the logic's figures.
 Every unmet row and every part not built is in `signoff/pending` with its reason.
 
-CI (`.ci/run` on a clean clone with an empty HOME) took 1018 s of wall time on 8 cores for commit
-9475d35 and gave the figures above. `make check` runs the two configurations side by side; the
-drawn core's cores bench on its extracted netlist takes about 7 minutes of it. A wake run is 3 to 5
-minutes of one ngspice thread. CI's wall time is printed at the end of `.ci/run`.
+CI (`.ci/run` on a clean clone with an empty HOME) took 1334 s of wall time on 8 cores for commit
+9562872 and gave the figures above. `make check` runs the two configurations side by side. A wake
+or cores run on the extracted core takes 4 to 5 minutes of one ngspice thread, the tune bench's
+two runs about 6 minutes. CI's wall time is printed at the end of `.ci/run`.
 
 ![drawn core](doc/qvco_cores_layout.png)
 
@@ -102,7 +111,8 @@ minutes of one ngspice thread. CI's wall time is printed at the end of `.ci/run`
     make wake CORNER=tt     # the wake bench at one corner, nominal devices
     make check              # the test command: tests, the drawn core, then signoff run on each configuration
 
-Also: `make quad` (50 mismatch samples at tt at VTUNE 0.2, 0.4 and 0.6 V, ten at slow_hot),
+Also: `make quad` (50 mismatch samples at tt at VTUNE 0.2, 0.4 and 0.6 V, ten at slow_hot, on the
+extracted core),
 `make tune`, `make pd`, `make vtune` (the coupled cores at VTUNE 0.1 to 1.1 V at four corners),
 `make dfda` (one core's frequency against its swing), `make crossings` (each block's bench at the
 crossings of the specification's ranges), `make directed` (one core's common-source second
@@ -116,9 +126,11 @@ a copy of the specification's limits that is never edited. Its last line is the 
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list (`signoff/pending`), and that is where this project stands.
 
-`signoff/qvco.toml` (kind models) holds every locked row and the project's own rows on the macro;
-`signoff/qvco_cores.toml` (kind analog) holds the drawn core: DRC, LVS, extraction and one row on
-the extracted core. `benches/blocks.toml` runs the block benches outside sign-off.
+`signoff/qvco.toml` (kind models) holds every locked row and the project's own rows on the macro,
+simulated with the drawn core's extracted netlist (its layout key) and the other blocks'
+schematics; `signoff/qvco_cores.toml` (kind analog) holds the drawn core: DRC, LVS, extraction and
+one row on the extracted core. Both need build/layout/qvco_cores.gds, which `make check` and the
+bench targets draw first. `benches/blocks.toml` runs the block benches outside sign-off.
 
 `.ci/run` installs what the project uses, prints the pending list, and runs `make check`, which
 fails on SIGNOFF FAIL or ERROR.

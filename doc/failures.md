@@ -106,8 +106,9 @@ bench that showed them. They are schematic simulations (ngspice 45, IHP SG13G2 m
   samples with mismatch in the cores alone, before the drawn core's wiring was added to the
   schematic: sigma 1.6 deg) against a lock range of 13 to 15 MHz at tt.
   On the extracted core (the layout key in the macro's configuration) the ten samples give -92.7
-  to -87.2 deg, sigma 1.8 deg, none outside, and the row is met; its `make quad` run on the
-  extracted core is recorded in doc/design_review.rst.
+  to -87.2 deg, sigma 1.8 deg, none outside, and the row is met; `make quad` on the extracted
+  core still puts 11 of 150 samples outside at tt (sigma 2.1 to 2.8 deg, record in
+  doc/design_review.rst), which stays listed as quadrature_yield.
 
 ## Seed (ip/qvco_seed.sp)
 
