@@ -78,17 +78,18 @@ with ENABLE 2 ns after a clock edge and CORE_EN on the next edge, unless a row s
 | vbvar_loop / vbvar_loop_drive: phase margin, deg | >= 45 | 64.9 / 57.7 | 71.9 / 51.6 | 86.4 / 59.2 | 88.9 / 87.9 | 64.9 / 57.7 |
 
 The det bench holds the detector, and the vbloop bench the bias block with a bench model of the
-cores' varactor-bias network, so their figures are schematic in both runs. tuning_high has 0.7% of margin at slow_hot (3.260 against 3.2373 GHz) and
-tuning_low 2.2% at fast_hot.
+cores' varactor-bias network, so their figures are schematic in both runs. tuning_high has 0.7%
+of margin at slow_hot (3.260 against 3.2373 GHz) and tuning_low 2.2% at fast_hot.
 
 Mismatch, ten fixed-seed samples at tt (quadrature_mismatch, -94 to -86 deg): q_phase_deg from
 -92.7 to -87.2 deg, mean -90.0, sigma 1.8 deg, none outside (extracted). The schematic core gave
 -93.7 to -85.97 deg (sigma 2.4 deg, 1 of 10 outside) in the run of 9475d35, and `make quad` on
 the schematic 12 of 150 samples outside at tt. On the extracted core `make quad` gives 11 of 150
-samples outside at tt (VTUNE 0.2, 0.4 and 0.6 V, sigma 2.1 to 2.8 deg; sample 15 never locks)
-and none of ten at slow_hot (record in doc/design_review.rst): the ten CI samples pass, but the
-yield is about 93%, listed as quadrature_yield in `signoff/pending`. The planted circuit fault (tests/faults/buf_header_detector_gate.patch)
-is caught by pd_current, and the planted layout fault (tests/faults/layout_substrate_tie_net.patch)
+samples outside at tt (VTUNE 0.2, 0.4 and 0.6 V, sigma 2.1 to 2.8 deg; sample 15 does not lock
+within the record) and none of ten at slow_hot (record in doc/design_review.rst): the ten CI
+samples pass, but about 7% of samples at tt miss the row, listed as quadrature_yield in
+`signoff/pending`. The planted circuit fault (tests/faults/buf_header_detector_gate.patch) is
+caught by pd_current, and the planted layout fault (tests/faults/layout_substrate_tie_net.patch)
 by LVS.
 
 The drawn core (`signoff run signoff/qvco_cores.toml`) is DRC clean and LVS matched, 440 x 379 um
@@ -100,7 +101,7 @@ q_phase_ready_deg (they come with the sequencer), the model's figures and the lo
 Every unmet row and every part not built is in `signoff/pending` with its reason.
 
 CI (`.ci/run` on a clean clone with an empty HOME) took 1334 s of wall time on 8 cores for commit
-9562872 and gave the figures above. `make check` runs the two configurations side by side. A wake
+9562872 and gave the figures above; for commit 77ee95c it took 1223 s and gave the same figures. `make check` runs the two configurations side by side. A wake
 or cores run on the extracted core takes 4 to 5 minutes of one ngspice thread, the tune bench's
 two runs about 6 minutes. CI's wall time is printed at the end of `.ci/run`.
 
