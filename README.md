@@ -93,8 +93,8 @@ caught by pd_current, and the planted layout fault (tests/faults/layout_substrat
 by LVS.
 
 The drawn core (`signoff run signoff/qvco_cores.toml`) is DRC clean and LVS matched, 440 x 379 um
-with 3.49 pF of wiring and 251 MOS fingers; on its own bench at tt, VTUNE 0.6 V, it settles at
--89.9 deg (row -91 to -89), 3.26 GHz, with a 9.9 MHz lock range. Its wiring lowers the cores'
+with 3.49 pF of wiring and 251 MOS fingers; on its own bench at tt, VTUNE 0.6 V (the same CI run
+of 77ee95c), it settles at -89.9 deg (row -91 to -89), 3.26 GHz, with a 9.9 MHz lock range. Its wiring lowers the cores'
 lock range by about a third against the schematic: the common-source nodes and tail gates carry
 164 and 102 fF that shunt the coupling (doc/failures.md). Not yet measured: t_ready_ns and
 q_phase_ready_deg (they come with the sequencer), the model's figures and the logic's figures.

@@ -326,8 +326,10 @@ bench that showed them. They are schematic simulations (ngspice 45, IHP SG13G2 m
   the previous one on every layer (a KLayout XOR).
 - **The power-down operating point failed at slow_cold on the extracted core** (timestep too
   small at the first point; every figure of the pd run lost, and so the planted fault's check).
-  Magic extracts each rppd's body as a net of its own that reaches the rest only through its
-  wiring capacitance: 22 such nets in the core, with no DC path. Fix: `rshunt=1e12` in the
-  macro's configuration gives every node 1e12 ohm to ground (at most 1.3 pA a node); the pd
-  bench then gives 0.68 nA at slow_cold and 29.2 nA at tt, where the run without it had given
-  29.2 nA.
+  The extracted core holds 22 nets that reach the rest only through capacitance, with no DC path;
+  all 22 lie on rppd bodies (located in the GDS), one for each rppd (11 a core), so Magic
+  extracts each body as a net of its own. Fix: `rshunt=1e12` in the macro's configuration gives
+  every node 1e12 ohm to ground (at most 1.3 pA a node). The pd bench then gives 29.2, 0.68, 55.6
+  and 1143.8 nA at tt, slow_cold, slow_hot and fast_hot; without it, 28.9, (no operating point),
+  55.4 and 1143.5 nA at tt, slow_hot and fast_hot (`signoff sim` runs of the pd bench). The shunts
+  add about 0.3 nA of supply current, which the row counts.
