@@ -444,7 +444,7 @@ quadrature_mismatch stayed open in signoff/pending on the schematic.
 
 The run of ``make quad`` on the extracted core (commit 9562872, the layout key in the macro's
 configuration), the same fixed seeds and settings. Sample 15 does not lock within the record at
-any of the three VTUNE points (-81.1, -81.5 and -83.7 deg), and sample 19 at VTUNE 0.2 V
+any of the three VTUNE points (-81.1, -81.5 and -83.7 deg), nor does sample 19 at VTUNE 0.2 V
 (-95.2 deg); every other sample locks within 45 ns at tt and 57 ns at slow_hot. The target
 exited non-zero, since its tt run missed the row.
 

@@ -85,8 +85,8 @@ Mismatch, ten fixed-seed samples at tt (quadrature_mismatch, -94 to -86 deg): q_
 -92.7 to -87.2 deg, mean -90.0, sigma 1.8 deg, none outside (extracted). The schematic core gave
 -93.7 to -85.97 deg (sigma 2.4 deg, 1 of 10 outside) in the run of 9475d35, and `make quad` on
 the schematic 12 of 150 samples outside at tt. On the extracted core `make quad` gives 11 of 150
-samples outside at tt (VTUNE 0.2, 0.4 and 0.6 V, sigma 2.1 to 2.8 deg; sample 15 does not lock
-within the record) and none of ten at slow_hot (record in doc/design_review.rst): the ten CI
+samples outside at tt (VTUNE 0.2, 0.4 and 0.6 V, sigma 2.1 to 2.8 deg; samples 15 and 19 do not
+lock within the record) and none of ten at slow_hot (record in doc/design_review.rst): the ten CI
 samples pass, but about 7% of samples at tt miss the row, listed as quadrature_yield in
 `signoff/pending`. The planted circuit fault (tests/faults/buf_header_detector_gate.patch) is
 caught by pd_current, and the planted layout fault (tests/faults/layout_substrate_tie_net.patch)

@@ -95,8 +95,8 @@ bench that showed them. They are schematic simulations (ngspice 45, IHP SG13G2 m
   fast_hot 0.16%, tt unchanged at 1.27%. What remains at tt: the cores lock 3 ns after CORE_EN,
   while the swing still grows, and with df/dA at -54 MHz/Vppd (VTUNE 0.6 V) the frequency moves
   about 1% as the swing settles. A larger drive-phase follower (M4B 27 um) made it 1.42%.
-- **Quadrature spread over mismatch (quadrature_mismatch, met on the extracted core).** Ten fixed-seed wake samples at
-  tt. (1) Tail 2 mA at L = 1 um, varactors at L = 1 um, Cc 3 pF (S2): the cores alone give sigma
+- **Quadrature spread over mismatch (quadrature_mismatch, met on the extracted core).** Ten
+  fixed-seed wake samples at tt. (1) Tail 2 mA at L = 1 um, varactors at L = 1 um, Cc 3 pF (S2): the cores alone give sigma
   1.16 deg, the macro -95.5 to -85.0 deg, 5 of 10 outside. (2) The two tail lines tied during the
   drive phase: read as no better on four samples, but a sample-by-sample comparison does not hold
   once devices are added, because the draws shift. (3) A run split by block found the bias block's
