@@ -1,12 +1,14 @@
 wake: stopstart_qvco from power-down to locked quadrature
-* ENABLE is launched the time ten (2 ns) after a rising edge of the 40 MHz bench clock; CORE_EN rises and FAST
-* falls at the next edge. Control lines pass bench CMOS drivers; VTUNE comes through 1 kohm; each
-* phase pair drives a mixer switching quad. The post (qvco.wake_post) reads wave.txt.
+* The sequencer (rtl/qvco_seq.sv, compiled to build/qvco_seq.vvp) runs in Icarus through d_cosim on
+* the 40 MHz bench clock. ENABLE is launched the time ten (2 ns) after a rising edge; BIAS_EN and
+* FAST follow it, CORE_EN rises and FAST falls at the next edge, READY comes from the synchronised
+* TRIP. Its outputs pass bench CMOS drivers into the macro; VTUNE comes through 1 kohm; each phase
+* pair drives a mixer switching quad. The post (qvco.wake_post) reads wave.txt.
 .include ../ip/qvco.sp
 .include mixer_quad.sp
 .include bdrv.sp
 .param tclk=25n tc0=5n ten=2n vtune_v=0.6 iref_a=50u
-.param t_en={tc0+ten} t_e1={tc0+tclk}
+.param t_en={tc0+ten}
 
 * supplies: the macro's own through 0.5 ohm and 200 pF, the bench's apart
 VSUP vsup 0 {vdd}
@@ -14,11 +16,20 @@ RSUP vsup vdd 0.5
 CDEC vdd 0 200p
 VBEN vben 0 {vdd}
 
-* control edges
+* clock, reset and ENABLE with 100 ps edges
+* Pulse RST_N low after t = 0: an input that starts low gives the Verilog side no reset edge.
+VCLK clk 0 pulse(0 {vdd} {tc0} 100p 100p {tclk/2-100p} {tclk})
+VRST rstn 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 3n 0 3.1n {vdd})
 VENA ena 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd})
-VFST fst 0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd} {t_e1} {vdd} {t_e1+100p} 0)
-VCEN cen 0 pwl(0 0 {t_e1} 0 {t_e1+100p} {vdd})
-XD1 ena bias_en vben 0 bdrv
+
+* sequencer between bridges at half the supply
+AIN [clk rstn ena trip] [d_clk d_rstn d_ena d_trip] seq_in
+ASEQ [d_clk d_rstn d_ena d_trip] [d_bias_en d_fast d_core_en d_ready d_fault] qvco_seq
+AOUT [d_bias_en d_fast d_core_en d_ready d_fault] [ben fst cen ready fault] seq_out
+.model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model qvco_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/qvco_seq.vvp"] delay=10p
+.model seq_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
+XD1 ben bias_en vben 0 bdrv
 XD2 fst fast vben 0 bdrv
 XD3 cen core_en vben 0 bdrv
 
@@ -37,7 +48,7 @@ XTRP trb trip vben vben sg13_lv_pmos w=1u l=0.13u
 XTRN trb trip 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
 .option method=gear reltol=1e-4
-.save v(ena) v(core_en) v(ip) v(in) v(qp) v(qn) v(xli.sgp) v(xli.sgn) v(xlq.sgp) v(xlq.sgn)
+.save v(ena) v(core_en) v(ready) v(fault) v(ip) v(in) v(qp) v(qn) v(xli.sgp) v(xli.sgn) v(xlq.sgp) v(xlq.sgn)
 + i(VSUP) v(vdd) v(xq.ip_t) v(xq.in_t) v(xq.qp_t) v(xq.qn_t) v(xq.xcores.csi) v(xq.xcores.csq)
 + v(xq.xcores.xi_tg) v(xq.xcores.ens) v(xq.seed_i)
 + v(xq.xcores.xi_vt) v(xq.xcores.xi_vp1) v(xq.xcores.xi_vp2) v(xq.xcores.xi_vp3)
@@ -50,7 +61,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata $inputdir/wave.txt v(ena) v(core_en) v(ip) v(in) v(qp) v(qn) v(xli.sgp) v(xli.sgn) v(xlq.sgp) v(xlq.sgn)
+wrdata $inputdir/wave.txt v(ena) v(core_en) v(ready) v(fault) v(ip) v(in) v(qp) v(qn) v(xli.sgp) v(xli.sgn) v(xlq.sgp) v(xlq.sgn)
 
 * supply current once awake
 meas tran idd_a avg i(VSUP) from=120n to=130n

@@ -40,8 +40,8 @@ what that run showed or that it has not been run yet. Runs are schematic ngspice
        CORE_EN pulling the other tail's gate down (keeper unit, kick-cancel Ck, R_b 300 ohm; see
        doc/failures.md).
      - wake prints tail_gate_err_pct (tail gate at the CORE_EN edge against its settled value) and
-       seed_skew_ps (seed edge against the tail switch gates). The mismatch run
-       (wake_phase_mismatch) waits for the sequencer's t_ready; quadrature_mismatch runs in CI.
+       seed_skew_ps (seed edge against the tail switch gates). The mismatch rows
+       (wake_phase_mismatch, quadrature_mismatch) run in CI with the co-simulated sequencer.
    * - R3
      - blocker
      - FAST shorted the coupling path for 25 ns after the seed; free-running I/Q mismatch then flips
@@ -82,8 +82,11 @@ what that run showed or that it has not been run yet. Runs are schematic ngspice
      - READY from the amplitude trip alone rose before lock ended.
      - READY = synchronised TRIP and at least two clock edges after CORE_EN: a rule for the
        sequencer.
-     - Not built yet: the sequencer and its bench (listed in signoff/pending); wake's t_ready_ns and
-       q_phase_ready_deg wait for it.
+     - rtl/qvco_seq.sv runs in the wake bench through d_cosim: READY at edge 3 (73.1 ns after
+       ENABLE) at tt and fast_hot, at edge 4 (98.1 ns) at slow_cold and slow_hot, where TRIP comes
+       just after edge 2; q_phase_ready_deg -87.4 to -89.7 deg at the four corners and -87.2 to
+       -92.8 deg over the ten samples at tt (``signoff sim`` runs of the wake bench, extracted
+       core, before the CI run). The self-checking sequencer bench covers an early TRIP (logic_bench).
    * - R7
      - major
      - The tank peaks at VDD + A: varactor oxide and seed device over 1.5 V at fast_hot.
@@ -226,9 +229,10 @@ and the sign-off rows are those of signoff/qvco.toml, whose CI figures are in th
    * - T2
      - blocker
      - ENABLE late in the cycle leaves the bias too little time.
-     - ENABLE arrives at most 15 ns after the edge (a line of the datasheet and, with the
-       sequencer, of its SDC).
-     - Row wake_late_enable at every corner.
+     - ENABLE arrives at most 15 ns after the edge (a line of the datasheet and an input delay of
+       the sequencer's SDC, flow/constraint.sdc).
+     - Row wake_late_enable at every corner; with the sequencer, t_ready_ns is 85.1 ns there at
+       every corner (READY at edge 4).
    * - T3
      - blocker
      - Unequal seed elements load the cores unequally.

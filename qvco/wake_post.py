@@ -10,10 +10,13 @@ Reads $SIGNOFF_DIR/wave.txt, written by benches/wake.sp, and prints ``name = num
 * seed_phase_deg: phase of Q against I over the third cycle after the CORE_EN edge, where the
   seeds alone have set it;
 * freq_err_lock_pct: the frequency over the five cycles from the lock instant, off the settled
-  frequency, in percent (magnitude).
+  frequency, in percent (magnitude);
+* t_ready_ns: ENABLE to the rising edge of the sequencer's READY;
+* q_phase_ready_deg: phase of Q against I over the first cycle of I that starts at or after READY.
 
 A missing or garbled record exits non-zero. A record that never locks prints the other figures
-and no t_locked_ns or freq_err_lock_pct, and says so.
+and no t_locked_ns or freq_err_lock_pct, and says so; a READY that never rises, or a FAULT, leaves
+out t_ready_ns and q_phase_ready_deg.
 """
 
 from __future__ import annotations
@@ -31,7 +34,7 @@ TOL_DEG = 5.0
 SEED_CYCLE = 2          # cycles after the CORE_EN edge: the third one is read
 LOCK_FREQ_CYCLES = 5
 
-NEED = ["v(ena)", "v(core_en)", "v(ip)", "v(in)", "v(qp)", "v(qn)",
+NEED = ["v(ena)", "v(core_en)", "v(ready)", "v(fault)", "v(ip)", "v(in)", "v(qp)", "v(qn)",
         "v(xli.sgp)", "v(xli.sgn)", "v(xlq.sgp)", "v(xlq.sgn)"]
 
 
@@ -56,6 +59,20 @@ def lock_time(c_out, c_sg) -> float | None:
             break
         t_lock = c.t
     return t_lock
+
+
+def first_rise(t, v, level: float) -> float | None:
+    """First rising crossing of ``level``, or None when v never crosses it going up."""
+    edges = rising_crossings(t, v - level)
+    return float(edges[0]) if len(edges) else None
+
+
+def phase_at(c_out, t_from: float) -> float:
+    """Phase of the first cycle of I that starts at or after ``t_from``."""
+    after = [c for c in c_out if c.t >= t_from]
+    if not after:
+        raise WaveformError("no full cycle of I after READY")
+    return after[0].phase_deg
 
 
 def seed_phase(c_out, t_core_en: float) -> float:
@@ -95,6 +112,10 @@ def main() -> int:
         seed = seed_phase(c_out, t_ce)
         locked = lock_time(c_out, cycles(t, i_sg, q_sg))
         f_err = None if locked is None else lock_frequency_error(c_out, locked, ph.freq_ghz)
+        vdd_half = 0.5 * float(np.max(w["v(ena)"]))
+        t_ready = first_rise(t, w["v(ready)"], vdd_half)
+        t_fault = first_rise(t, w["v(fault)"], vdd_half)
+        ph_ready = None if t_ready is None else phase_at(c_out, t_ready)
     except WaveformError as exc:
         print(f"wake_post: error: {exc}", file=sys.stderr)
         return 2
@@ -103,6 +124,14 @@ def main() -> int:
     print(f"swing_i_vppd = {sw.swing_i_vppd:.4f}")
     print(f"swing_q_vppd = {sw.swing_q_vppd:.4f}")
     print(f"seed_phase_deg = {seed:.2f}")
+    if t_fault is not None:
+        print(f"wake_post: FAULT rose at {t_fault * 1e9:.2f} ns", file=sys.stderr)
+    if t_ready is None or t_fault is not None:
+        print("wake_post: READY never rose within the record: t_ready_ns not printed",
+              file=sys.stderr)
+    else:
+        print(f"t_ready_ns = {(t_ready - t_en) * 1e9:.3f}")
+        print(f"q_phase_ready_deg = {ph_ready:.3f}")
     if locked is None:
         # a measured outcome: the rows that need these figures read "not measured" and fail
         print("wake_post: never locked within the record: t_locked_ns not printed", file=sys.stderr)

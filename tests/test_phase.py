@@ -122,6 +122,28 @@ def test_wake_post_record(tmp_path):
     assert float(out["seed_phase_deg"]) == pytest.approx(-60.0, abs=0.5)
     # about half of the five cycles from lock run 1% fast
     assert float(out["freq_err_lock_pct"]) == pytest.approx(0.5, abs=0.1)
+    # READY at 12 ns, 10 ns after ENABLE, while Q still reads -60 deg
+    assert float(out["t_ready_ns"]) == pytest.approx(10.0, abs=0.02)
+    assert float(out["q_phase_ready_deg"]) == pytest.approx(-60.0, abs=0.5)
+
+
+def test_wake_post_ready_after_lock(tmp_path):
+    p = wake_post(tmp_path, CASES / "wake_ready_late.txt")
+    assert p.returncode == 0, p.stderr
+    out = dict(line.split(" = ") for line in p.stdout.splitlines())
+    assert float(out["t_ready_ns"]) == pytest.approx(16.0, abs=0.02)
+    assert float(out["q_phase_ready_deg"]) == pytest.approx(-90.0, abs=0.5)
+
+
+def test_wake_post_needs_ready(tmp_path):
+    lines = (CASES / "wake_record.txt").read_text().splitlines()
+    cut = [" ".join(f for k, f in enumerate(line.split()) if k != 3) for line in lines]
+    (tmp_path / "wave.txt").write_text("\n".join(cut) + "\n")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    p = subprocess.run([sys.executable, "-m", "qvco.wake_post"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert p.returncode != 0
+    assert "v(ready)" in p.stderr
 
 
 def test_wake_post_missing_record(tmp_path):
@@ -165,5 +187,8 @@ def test_wake_post_unlocked_record(tmp_path):
     p = wake_post(tmp_path, CASES / "wake_unlocked.txt")
     assert p.returncode == 0, p.stderr
     assert "t_locked_ns" not in p.stdout
+    assert "t_ready_ns" not in p.stdout
+    assert "q_phase_ready_deg" not in p.stdout
+    assert "FAULT" in p.stderr
     out = dict(line.split(" = ") for line in p.stdout.splitlines())
     assert float(out["q_phase_deg"]) == pytest.approx(90.0, abs=0.3)

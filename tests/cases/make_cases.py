@@ -65,8 +65,12 @@ if __name__ == "__main__":
     # from 10 ns, switch gates at 0.9 of the outputs. In wake_record.txt the seeds leave Q at
     # -60 deg until 13 ns, then -90; the frequency is 1% high until 14 ns: lock at 13 ns, the
     # third cycle after CORE_EN reads -60 deg, and the five cycles from lock read about 0.6% high.
-    # wake_unlocked.txt has Q leading I (+90 deg): never locked.
-    for name, ph in (("wake_record.txt", -90.0), ("wake_unlocked.txt", 90.0)):
+    # READY rises at 12 ns, while Q still reads -60 deg, and at 18 ns in wake_ready_late.txt.
+    # wake_unlocked.txt has Q leading I (+90 deg): never locked, READY stays low and FAULT rises
+    # at 20 ns.
+    for name, ph, t_ready, t_fault in (("wake_record.txt", -90.0, 12e-9, None),
+                                       ("wake_ready_late.txt", -90.0, 18e-9, None),
+                                       ("wake_unlocked.txt", 90.0, None, 20e-9)):
         t = np.arange(0.0, 24e-9, 10e-12)
         f = np.where(t < 14e-9, 1.01 * F0, F0)
         theta = 2 * np.pi * np.cumsum(f) * 10e-12
@@ -77,10 +81,12 @@ if __name__ == "__main__":
         c = [0.55 + i / 2, 0.55 - i / 2, 0.55 + q / 2, 0.55 - q / 2]
         ena = np.where(t >= 2e-9, 1.2, 0.0)
         core_en = np.where(t >= 9.5e-9, 1.2, 0.0)
-        names = ["time", "v(ena)", "v(core_en)", "v(ip)", "v(in)", "v(qp)", "v(qn)",
-                 "v(xli.sgp)", "v(xli.sgn)", "v(xlq.sgp)", "v(xlq.sgn)"]
+        ready = np.where(t >= (t_ready or 1.0), 1.2, 0.0)
+        fault = np.where(t >= (t_fault or 1.0), 1.2, 0.0)
+        names = ["time", "v(ena)", "v(core_en)", "v(ready)", "v(fault)", "v(ip)", "v(in)",
+                 "v(qp)", "v(qn)", "v(xli.sgp)", "v(xli.sgn)", "v(xlq.sgp)", "v(xlq.sgn)"]
         sg = [0.8 + 0.9 * (x - 0.55) for x in c]
-        data = np.column_stack([t, ena, core_en] + c + sg)
+        data = np.column_stack([t, ena, core_en, ready, fault] + c + sg)
         with open(HERE / name, "w") as fh:
             fh.write(" ".join(names) + "\n")
             for row in data:

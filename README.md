@@ -9,13 +9,16 @@ and the order of the two seed edges sets Q lagging I.
 
 The circuits are transistor level. The core is drawn (`layout/qvco_cores.py`), signed off on its
 own, and the macro's rows are judged on its extracted netlist with the other blocks' schematics.
-The sequencer, the model and the datasheet are not built yet (see `signoff/pending`).
+The wake-up sequencer (`rtl/qvco_seq.sv`) runs in Icarus inside the wake bench through ngspice's
+d_cosim, so READY and its phase are read from the whole macro. A model of the wake time,
+quadrature error and phase noise (`qvco/model.py`) takes its parameters from block simulations
+at the same corner. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
 ```
- BIAS_EN, FAST, CORE_EN (bench-timed on the 40 MHz clock until the sequencer is built)
-        |
+ CLK, RST_N, ENABLE -> qvco_seq (rtl/qvco_seq.sv, d_cosim) -> BIAS_EN, FAST, CORE_EN; READY, FAULT
+        |                                 ^ TRIP (two-flop synchroniser)
  IREF -> qvco_bias --NB_TAIL, NB_BUF, NB_DET, VB_VAR--> qvco_cores <- VTUNE
                         CORE_EN -> qvco_seed --SEED_I, SEED_Q (T/4 later)--> |  tanks IP_T IN_T QP_T QN_T
                                    tank_inductor x4 (1.5 nH, Q 10, off the core) -+
@@ -31,6 +34,7 @@ The sequencer, the model and the datasheet are not built yet (see `signoff/pendi
 | qvco_seed | ip/qvco_seed.sp | seed edges from CORE_EN; SEED_Q an RC delay of kit passives after SEED_I |
 | qvco_buf | ip/qvco_buf.sp | NMOS source follower per phase, 1.2 mA sink, PMOS header for power-down |
 | qvco_det | ip/qvco_det.sp | AC-coupled peak rectifier on Q (dummy on I), replica threshold, comparator, blanking timer, TRIP |
+| qvco_seq | rtl/qvco_seq.sv | wake-up sequencer on the 40 MHz clock: BIAS_EN and FAST follow ENABLE, CORE_EN at the next edge, READY from the synchronised TRIP two edges or more after CORE_EN, one reseed and then FAULT when no TRIP comes within six edges |
 | qvco | ip/qvco.sp | top level, with estimated loads (kit cparasitic) on the wires between blocks; the core's own wiring comes with its extracted netlist |
 
 ## Pins
@@ -45,6 +49,11 @@ The sequencer, the model and the datasheet are not built yet (see `signoff/pendi
 | CORE_EN | in | logic; rises at the first 40 MHz clock edge after ENABLE. ENABLE must arrive at most 15 ns after a rising edge |
 | IP, IN, QP, QN | out | LO phases from source followers, common mode 0.39 to 0.68 V, each into an AC-coupled switching-quad gate |
 | TRIP | out | logic; high when the Q swing at the buffer outputs exceeds about 0.44 Vppd; held low for about 35 ns after the bias starts |
+| CLK | in (qvco_seq) | 40 MHz |
+| RST_N | in (qvco_seq) | asynchronous, active low; released on CLK by the host's reset synchroniser |
+| ENABLE | in (qvco_seq) | from a register on CLK, arriving at most 15 ns after the rising edge |
+| READY | out (qvco_seq) | high once TRIP, through two flops, has held two edges or more after CORE_EN |
+| FAULT | out (qvco_seq) | high after a reseed that brought no TRIP either |
 
 ## Results
 

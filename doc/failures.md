@@ -333,3 +333,14 @@ bench that showed them. They are schematic simulations (ngspice 45, IHP SG13G2 m
   and 1143.8 nA at tt, slow_cold, slow_hot and fast_hot; without it, 28.9, (no operating point),
   55.4 and 1143.5 nA at tt, slow_hot and fast_hot (`signoff sim` runs of the pd bench). The shunts
   add about 0.3 nA of supply current, which the row counts.
+- **Every clock edge reached the co-simulated sequencer twice.** The adc_bridge between the
+  bench clock and d_cosim had in_low 0.5 V and in_high 0.7 V, so each edge passed through the
+  unknown state, and Verilog counts both 0 to x and x to 1 as a rising edge: READY rose at edge 2
+  instead of edge 3 in a small test deck. Fix: the bridges switch at one threshold, half the
+  supply (in_low = in_high).
+- **The sequencer started from unknown state.** A d_cosim input that starts low gives Icarus no
+  event, so RST_N held low from t = 0 never reset the registers (the state read x at the first
+  edge in the same test deck). Fix: the wake bench holds RST_N high for 1 ns, then pulses it low
+  for 2 ns.
+- **d_cosim delayed every output by 1 ns** by default, so BIAS_EN followed ENABLE 1 ns late.
+  Fix: `delay=10p` on the model card, and 10 ps on the input bridges.
