@@ -152,6 +152,7 @@ class Run:
     values: dict[str, list[Point]] = field(default_factory=dict)
     units: dict[str, str] = field(default_factory=dict)
     items: dict[str, dict] = field(default_factory=dict)
+    parts: list[Run] = field(default_factory=list)
 
     def run_dir(self, bench: str, where: str) -> Path:
         return self.folder / "spec" / bench / re.sub(r"[^\w.+-]", "_", where)
@@ -252,7 +253,8 @@ def load_run(folder: Path, commit: str, column: str, config: Config) -> Run:
         command = f"signoff run {config.path.relative_to(ROOT)}"
     else:
         command = f"signoff sim {config.path.relative_to(ROOT)} ... --out {folder}"
-        items = pending_rows(config)
+        # the pending list is the sign-off run's, which runs the extracted core
+        items = pending_rows(config) if column == "extracted" else {}
     run = Run(folder, commit, column, command, values, units, items)
 
     # check that every point's netlist is what the column claims
@@ -268,8 +270,7 @@ def load_run(folder: Path, commit: str, column: str, config: Config) -> Run:
 def merge(runs: list[Run]) -> Run:
     """One column from several folders of the same netlist kind (e.g. a pd run and a wake run)."""
     first = runs[0]
-    merged = Run(first.folder, first.commit, first.column, first.command)
-    merged.parts = runs
+    merged = Run(first.folder, first.commit, first.column, first.command, parts=runs)
     for run in runs:
         for name, points in run.values.items():
             known = {p.where for p in merged.values.get(name, [])}
@@ -283,7 +284,7 @@ def merge(runs: list[Run]) -> Run:
 
 
 def parts_of(run: Run) -> list[Run]:
-    return getattr(run, "parts", [run])
+    return run.parts or [run]
 
 
 def find_run_dir(run: Run, bench: str, where: str) -> tuple[Run, Path] | None:
@@ -562,8 +563,9 @@ def tuning_plot(curves: list[Curve], run: Run, out: Path) -> None:
     for curve in curves:
         line, = top.plot(curve.vt, curve.freq_ghz, label=curve.corner)
         bottom.plot(curve.vt, curve.phase_deg, color=line.get_color())
-    for fence in (F_CENTRE_GHZ * 0.97, F_CENTRE_GHZ * 1.03):
-        top.axhline(fence, color="k", linestyle=":", linewidth=0.8)
+    for k, fence in enumerate((F_CENTRE_GHZ * 0.97, F_CENTRE_GHZ * 1.03)):
+        top.axhline(fence, color="k", linestyle=":", linewidth=0.8,
+                    label="3.143 GHz +- 3%" if k == 0 else None)
     top.axhline(F_CENTRE_GHZ, color="k", linestyle="--", linewidth=0.6)
 
     # the tune bench's own ends, where the runs hold them
@@ -593,10 +595,11 @@ def mismatch_plot(run: Run, rows: list[Row], out: Path) -> list[str]:
     for k, row in enumerate(sampled):
         points = sorted((p for p in run.values[row.name] if p.sample is not None),
                         key=lambda p: p.sample)
-        ax.plot([p.sample + 0.15 * k for p in points], [p.value for p in points], "o",
-                markersize=4, label=f"{row.figure.partition('.')[2]} ({row.name})")
-    for fence in {b for r in sampled for b in (r.minimum, r.maximum) if b is not None}:
-        ax.axhline(fence, color="k", linestyle=":", linewidth=0.8)
+        marks, = ax.plot([p.sample + 0.15 * k for p in points], [p.value for p in points], "o",
+                         markersize=4, label=f"{row.figure.partition('.')[2]} ({row.name})")
+        for fence in (row.minimum, row.maximum):
+            if fence is not None:
+                ax.axhline(fence, color=marks.get_color(), linestyle=":", linewidth=0.8)
     ax.axhline(-90, color="k", linestyle="--", linewidth=0.6)
     ax.set_xlabel("mismatch sample")
     ax.set_ylabel("Q against I, deg")
@@ -735,6 +738,31 @@ def write_datasheet(args, config: Config, extracted: Run, schematic: Run | None,
     lines += ["", "The corners are:", ""]
     lines += table(["Corner", "MOS", "VDD", "Temperature", "Passives"], corner_rows)
 
+    # wake-up sequence
+    lines += ["", "## Wake-up sequence", "",
+              "The sequencer runs on the 40 MHz clock. Its steps from ENABLE are:", ""]
+    lines += table(["Step", "Event"], [
+        ["ENABLE rises", "BIAS_EN and FAST rise with it, without waiting for an edge; the bias, "
+                         "the tail gates and the varactor nodes settle"],
+        ["first edge", "CORE_EN rises and FAST falls; the tail switches close and the seeds fire, "
+                       "the Q seed a quarter period after the I seed"],
+        ["TRIP", "the detector sees the Q swing above its threshold, once its blanking of about "
+                 "35 ns from ENABLE has ended"],
+        ["READY", "TRIP through two flops, and at least two edges after CORE_EN"],
+        ["no TRIP", "six edges after CORE_EN, CORE_EN falls for one edge (a reseed); a second "
+                    "time-out raises FAULT"],
+        ["ENABLE falls", "every output falls at once, and the sequencer is back in power-down at "
+                         "the next edge"],
+    ])
+    lines += [
+        "",
+        "ENABLE must come from a register on CLK and arrive at most 15 ns after the rising edge, so "
+        "that the bias has about 10 ns before the first edge. The sequencer's SDC "
+        "(flow/constraint.sdc) holds ENABLE to that input delay and BIAS_EN, FAST and CORE_EN to "
+        "1 ns after it. RST_N must be released by a reset synchroniser on CLK, or with ENABLE low. "
+        "If TRIP falls after READY, READY follows it two edges later and the sequencer reseeds.",
+    ]
+
     # results
     lines += ["", "## Results", "",
               "The figures come from these runs:", ""]
@@ -745,7 +773,9 @@ def write_datasheet(args, config: Config, extracted: Run, schematic: Run | None,
             continue
         netlist = ("the drawn core extracted (Magic, capacitance only) with the tank inductors "
                    "re-attached, the other blocks as schematics" if run.column == "extracted"
-                   else "all blocks as schematics, with estimated wire loads")
+                   else "all blocks as schematics, with estimated loads on the wires between "
+                   "blocks; the core's own wiring is in no schematic, since its estimate left the "
+                   "top level when the core was drawn")
         for part in parts_of(run):
             run_rows.append([run.column.capitalize(), f"`{part.command}` ({part.folder})",
                              part.commit, netlist])
@@ -788,14 +818,20 @@ def write_datasheet(args, config: Config, extracted: Run, schematic: Run | None,
               "and the power is the whole macro's, buffers included, so those two lines are not "
               "like for like.", ""]
     f_lo, f_hi = value_at(extracted, "tuning_low"), value_at(extracted, "tuning_high")
+    span_source = "tune bench"
+    typical_curve = next((c for c in curves or [] if c.corner == "tt"), None)
+    if not (f_lo and f_hi) and typical_curve is not None:
+        f_lo, f_hi = typical_curve.ends["f_lo_ghz"], typical_curve.ends["f_hi_ghz"]
+        span_source = "tuning-curve run"
     idd = value_at(extracted, "active_current")
     swing = value_at(extracted, "swing_i")
     noise = value_at(extracted, "phase_noise")
     wake = value_at(extracted, "wake_time") or value_at(extracted, "function_typical")
     wake_name = "t_ready_ns" if value_at(extracted, "wake_time") else "t_locked_ns"
-    not_measured = "not measured in this run"
+    not_measured = "not measured in these runs"
     ours = {
-        "frequency": (f"3.143 GHz inside {fmt(f_lo)} to {fmt(f_hi)} GHz" if f_lo and f_hi
+        "frequency": (f"3.143 GHz inside {fmt(f_lo)} to {fmt(f_hi)} GHz ({span_source})"
+                      if f_lo and f_hi
                       else f"{fmt(wake_figures['freq_ghz'])} GHz at VTUNE {params['vtune_v']} V"
                       if "freq_ghz" in wake_figures else not_measured),
         "supply": f"{fmt(tt['vdd'])} V",
@@ -804,7 +840,8 @@ def write_datasheet(args, config: Config, extracted: Run, schematic: Run | None,
         "power": (f"{fmt(idd * tt['vdd'])} mW, whole macro with its four buffers" if idd
                   else not_measured),
         "noise": f"{fmt(noise)} dBc/Hz (model, Leeson)" if noise else not_measured,
-        "range": (f"{fmt(200 * (f_hi - f_lo) / (f_hi + f_lo))}% (VTUNE 0.1 to 1.1 V)"
+        "range": (f"{fmt(200 * (f_hi - f_lo) / (f_hi + f_lo))}% over VTUNE 0.1 to 1.1 V "
+                  f"({span_source})"
                   if f_lo and f_hi else not_measured),
         "wake": f"{fmt(wake)} ns ({wake_name})" if wake else not_measured,
     }
@@ -828,13 +865,15 @@ def write_datasheet(args, config: Config, extracted: Run, schematic: Run | None,
                   "Frequency and phase against the cores' filtered tuning node while VTUNE ramps "
                   "from 0.1 to 1.1 V in 200 ns (extracted; benches/tunecurve.sp through "
                   f"`make tunecurve` at commit {tune_commit}, folder {args.tunecurve}, corners "
-                  f"{corners_done}). The dotted lines are 3.143 GHz plus and minus 3%, and the "
-                  "crosses are the tune bench's static ends at tt from the extracted run.", ""]
-        for curve in curves:
-            lines.append(f"- {curve.corner}: {fmt(curve.ends['f_lo_ghz'])} GHz at "
-                         f"{fmt(curve.ends['vt_lo_v'])} V and {fmt(curve.ends['f_hi_ghz'])} GHz at "
-                         f"{fmt(curve.ends['vt_hi_v'])} V, each read over ten cycles while VTUNE "
-                         "is held.")
+                  f"{corners_done}). The dotted lines are 3.143 GHz plus and minus 3%."
+                  + (" The crosses are the tune bench's ends at tt from the extracted run."
+                     if value_at(extracted, "tuning_low") or value_at(extracted, "tuning_high")
+                     else ""),
+                  "", "Both ends are also read over ten cycles while VTUNE is held:", ""]
+        lines += table(["Corner", "Low end", "High end"],
+                       [[c.corner, f"{fmt(c.ends['f_lo_ghz'])} GHz at {fmt(c.ends['vt_lo_v'])} V",
+                         f"{fmt(c.ends['f_hi_ghz'])} GHz at {fmt(c.ends['vt_hi_v'])} V"]
+                        for c in curves])
         lines.append("")
     else:
         lines += ["The tuning curves were not run (`make tunecurve`).", ""]

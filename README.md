@@ -57,72 +57,102 @@ at the same corner. The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-Figures from `signoff run signoff/qvco.toml` in the CI run of commit 9562872 (every locked row and
-project row at the four corners, the ten fixed-seed mismatch samples at tt). They are
-**extracted**: the drawn core's extracted netlist (Magic, capacitance only) with the tank
-inductors re-attached and the other blocks' schematics, with estimated loads on the wires between
-blocks. The last column is the **schematic** figure at tt (the schematic core with a 350 fF
-estimate of its tank wiring) from the CI run of commit 9475d35. The wake bench runs at VTUNE 0.6 V
-with ENABLE 2 ns after a clock edge and CORE_EN on the next edge, unless a row says otherwise.
+Figures from `signoff run signoff/qvco.toml` in the CI run of commit 16fff05 (`.ci/run` on a
+clean clone with an empty HOME): every locked row and project row at the four corners, and the
+ten fixed-seed mismatch samples at tt. They are **extracted**: the drawn core's extracted netlist
+(Magic, capacitance only) with the tank inductors re-attached and the other blocks' schematics,
+with estimated loads on the wires between blocks. The sequencer (rtl/qvco_seq.sv) runs inside the
+wake bench through d_cosim and times BIAS_EN, FAST and CORE_EN; the wake bench runs at VTUNE 0.6 V
+with ENABLE 2 ns after a clock edge unless a row says otherwise. Figures marked **model** come from
+the model bench (qvco/model.py). The datasheet (doc/datasheet.md) holds the same run with a
+schematic column beside it.
 
-| row | limit | tt | slow_cold | slow_hot | fast_hot | tt, schematic |
-|---|---|---|---|---|---|---|
-| function_typical / function_corners: t_locked_ns | <= 150 | 26.7 | 43.6 | 48.5 | 58.9 | 25.8 |
-| wake_late_enable: t_locked_ns, ENABLE 15 ns after the edge | <= 150 | 21.3 | 39.9 | 43.4 | 51.0 | 19.3 |
-| wake_vtune_ends: t_locked_ns at VTUNE 0.1 / 1.1 V | <= 150 | 27.5 / 27.0 | 40.5 / 42.7 | 38.5 / 46.1 | 48.8 / 50.1 | 31.2 / 25.4 |
-| quadrature: q_phase_deg (settled) | -94 .. -86 | -89.6 | -89.7 | -89.4 | -89.3 | -89.2 |
-| quadrature_vtune_ends: q_phase_deg at VTUNE 0.1 / 1.1 V | -94 .. -86 | -89.7 / -89.6 | -89.7 / -89.7 | -89.4 / -89.4 | -89.8 / -89.3 | -89.5 / -89.2 |
-| swing_i / swing_q: Vppd at the switch gates | >= 0.6 | 1.33 / 1.33 | 1.31 / 1.31 | 1.10 / 1.11 | 1.27 / 1.27 | 1.28 / 1.29 |
-| active_current: idd_ma | <= 16 (tt) | 10.01 | | | | 9.98 |
-| tuning_low: f_min_ghz (VTUNE 0.1 V) | <= 3.0487 | 2.943 | 2.909 | 2.883 | 2.981 | 2.909 |
-| tuning_high: f_max_ghz (VTUNE 1.1 V) | >= 3.2373 | 3.355 | 3.266 | 3.260 | 3.446 | 3.408 |
-| pd_current: idd_ua | <= 2 | 0.029 | 0.0007 | 0.056 | 1.144 | 0.029 |
-| device_stress: vstress_v (VTUNE 0.6 and 0.1 V) | <= 1.5 | 1.20 | 1.08 | 1.08 | 1.32 | 1.20 |
-| seed_phase: seed_phase_deg | -135 .. -45 | -95.0 | -127.4 | -119.0 | -69.1 | -91.5 |
-| freq_at_lock: freq_err_lock_pct | <= 0.5 | **1.01** | 0.04 | 0.21 | 0.06 | **1.30** |
-| cores_quadrature: cores q_phase_deg, VTUNE 0.1 / 0.5 / 1.1 V | -91 .. -89 | -89.7 / -89.9 / -89.8 | -89.8 / -90.0 / -89.8 | -89.5 / -89.7 / -89.6 | -89.7 / -89.7 / -89.8 | -89.7 / -89.7 / -89.7 |
-| cores_drift: deg, VTUNE 0.1 / 0.5 / 1.1 V | -1 .. 1 | 0.00 / 0.03 / 0.01 | 0.02 / 0.02 / 0.01 | 0.05 / 0.08 / 0.04 | -0.15 / -0.22 / -0.11 | |
-| cores_lock_range: MHz, VTUNE 0.1 / 0.5 / 1.1 V | >= 10 | 10.5 / **9.8** / 10.6 | 13.7 / 13.5 / 13.8 | **8.6 / 9.0** / 10.2 | **7.4 / 6.3 / 7.3** | 13.0 / 14.3 / 14.9 |
-| det_threshold: trip_static_vppd | 0.28 .. 0.57 | 0.441 | 0.435 | 0.440 | 0.451 | 0.441 |
-| vbvar_loop / vbvar_loop_drive: phase margin, deg | >= 45 | 64.9 / 57.7 | 71.9 / 51.6 | 86.4 / 59.2 | 88.9 / 87.9 | 64.9 / 57.7 |
+| row | limit | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|
+| wake_time: t_ready_ns | <= 150 | 73.1 | 98.1 | 98.1 | 73.1 |
+| wake_phase: q_phase_ready_deg | -95 .. -85 | -89.7 | -89.6 | -89.5 | -87.4 |
+| function_typical / function_corners: t_locked_ns | <= 150 | 26.8 | 43.3 | 48.2 | 57.1 |
+| wake_late_enable: t_locked_ns, ENABLE 15 ns after the edge | <= 150 | 21.7 | 39.6 | 43.2 | 49.2 |
+| wake_vtune_ends: t_locked_ns at VTUNE 0.1 / 1.1 V | <= 150 | 27.6 / 27.1 | 40.6 / 42.4 | 38.6 / 45.5 | 48.9 / 48.6 |
+| quadrature: q_phase_deg (settled) | -94 .. -86 | -89.7 | -89.6 | -89.4 | -89.3 |
+| quadrature_vtune_ends: q_phase_deg at VTUNE 0.1 / 1.1 V | -94 .. -86 | -89.7 / -89.6 | -89.7 / -89.7 | -89.4 / -89.5 | -89.7 / -89.4 |
+| swing_i / swing_q: Vppd at the switch gates | >= 0.6 | 1.33 / 1.33 | 1.31 / 1.31 | 1.10 / 1.11 | 1.27 / 1.27 |
+| active_current: idd_ma | <= 16 (tt) | 9.99 | | | |
+| tuning_low: f_min_ghz (VTUNE 0.1 V) | <= 3.0487 | 2.943 | 2.909 | 2.883 | 2.981 |
+| tuning_high: f_max_ghz (VTUNE 1.1 V) | >= 3.2373 | 3.355 | 3.266 | 3.260 | 3.446 |
+| pd_current: idd_ua | <= 2 | 0.029 | 0.0007 | 0.056 | 1.144 |
+| model_agreement: wake_err_pct (**model**) | <= 20 (tt) | 4.15 | | | |
+| logic_bench / logic_reset: failures, unknown outputs | 0 / 0 | 0 / 0 | | | |
+| logic_setup_slack / logic_hold_slack: ns, slow and fast corners, 5% derate | >= 0 | 0.224 / 0.099 | | | |
+| logic_routed: violations | 0 | 0 | | | |
+| phase_noise (stretch): dBc/Hz at 1 MHz (**model**, Leeson) | <= -110 | -117 | | | |
+| wake_time_80 (stretch): t_ready_ns | <= 80 | 73.1 | **98.1** | **98.1** | 73.1 |
+| device_stress: vstress_v (VTUNE 0.6 and 0.1 V) | <= 1.5 | 1.20 | 1.08 | 1.08 | 1.32 |
+| seed_phase: seed_phase_deg | -135 .. -45 | -95.0 | -127.7 | -119.2 | -69.1 |
+| freq_at_lock: freq_err_lock_pct | <= 0.5 | **1.05** | 0.05 | 0.23 | 0.07 |
+| cores_quadrature: cores q_phase_deg, VTUNE 0.1 / 0.5 / 1.1 V | -91 .. -89 | -89.7 / -89.9 / -89.8 | -89.8 / -90.0 / -89.8 | -89.5 / -89.7 / -89.6 | -89.7 / -89.7 / -89.8 |
+| cores_drift: deg, VTUNE 0.1 / 0.5 / 1.1 V | -1 .. 1 | 0.00 / 0.03 / 0.01 | 0.02 / 0.02 / 0.01 | 0.05 / 0.08 / 0.04 | -0.15 / -0.22 / -0.11 |
+| cores_lock_range: MHz, VTUNE 0.1 / 0.5 / 1.1 V | >= 10 | 10.5 / **9.8** / 10.6 | 13.7 / 13.5 / 13.8 | **8.6 / 9.0** / 10.2 | **7.4 / 6.3 / 7.3** |
+| det_threshold: trip_static_vppd | 0.28 .. 0.57 | 0.441 | 0.435 | 0.440 | 0.451 |
+| vbvar_loop / vbvar_loop_drive: phase margin, deg | >= 45 | 64.9 / 57.7 | 71.9 / 51.6 | 86.4 / 59.2 | 88.9 / 87.9 |
+| model_wake_time: wake_model_ns, CORE_EN to TRIP (**model**) | <= 77 (tt) | 20.4 | | | |
 
-The det bench holds the detector, and the vbloop bench the bias block with a bench model of the
-cores' varactor-bias network, so their figures are schematic in both runs. tuning_high has 0.7%
-of margin at slow_hot (3.260 against 3.2373 GHz) and tuning_low 2.2% at fast_hot.
+READY rises at the third clock edge (73.1 ns after ENABLE) at tt and fast_hot, and at the fourth
+(98.1 ns) at slow_cold and slow_hot, where TRIP comes just after the second edge. The det bench
+holds the detector, and the vbloop bench the bias block with a bench model of the cores'
+varactor-bias network, so their figures are schematic.
 
-Mismatch, ten fixed-seed samples at tt (quadrature_mismatch, -94 to -86 deg): q_phase_deg from
--92.7 to -87.2 deg, mean -90.0, sigma 1.8 deg, none outside (extracted). The schematic core gave
--93.7 to -85.97 deg (sigma 2.4 deg, 1 of 10 outside) in the run of 9475d35, and `make quad` on
-the schematic 12 of 150 samples outside at tt. On the extracted core `make quad` gives 11 of 150
-samples outside at tt (VTUNE 0.2, 0.4 and 0.6 V, sigma 2.1 to 2.8 deg; samples 15 and 19 do not
-lock within the record) and none of ten at slow_hot (record in doc/design_review.rst): the ten CI
-samples pass, but about 7% of samples at tt miss the row, listed as quadrature_yield in
-`signoff/pending`. The planted circuit fault (tests/faults/buf_header_detector_gate.patch) is
-caught by pd_current, and the planted layout fault (tests/faults/layout_substrate_tie_net.patch)
-by LVS.
+Mismatch, ten fixed-seed samples at tt: q_phase_deg from -92.7 to -87.2 deg (quadrature_mismatch,
+-94 to -86), q_phase_ready_deg from -92.8 to -87.2 deg (wake_phase_mismatch, -95 to -85) and
+t_ready_ns 73.07 to 73.08 ns (wake_time_mismatch), none outside. On the extracted core `make quad`
+gives 11 of 150 samples outside the quadrature row at tt (VTUNE 0.2, 0.4 and 0.6 V, sigma 2.1 to
+2.8 deg; samples 15 and 19 do not lock within the record) and none of ten at slow_hot (run on
+commit 9562872, before the sequencer; record in doc/design_review.rst), listed as
+quadrature_yield in `signoff/pending`.
+
+The model puts the CORE_EN-to-TRIP time at 20.4 ns at tt against the transistors' 21.3 ns
+(wake_err_pct 4.15). The detector's blanking sets it: growth from the seed to the threshold and
+the detector's delay take 4.0 ns of it. On a second transistor run whose blanking has ended before
+CORE_EN the growth alone takes 5.3 ns against the model's 4.0 ns (growth_err_pct 24.4, printed,
+no row), because the tail gate sags at CORE_EN and the first 0.7 ns show no growth. The model's
+quadrature sigma (1.2 deg) takes each core's small-signal resonance only and leaves out the tail
+current's spread through the varactors, so it is lower than the mismatch runs show.
+
+Four planted faults are each caught by the check named: tests/faults/buf_header_detector_gate.patch
+by pd_current, tests/faults/det_blanking_cap_width.patch (the detector's blanking cap ten times too
+large, which moves the model's wake time) by model_wake_time, tests/faults/logic_ready_raw_trip.patch
+(READY from the raw TRIP) by logic_bench, and tests/faults/layout_substrate_tie_net.patch by the
+drawn core's LVS.
 
 The drawn core (`signoff run signoff/qvco_cores.toml`) is DRC clean and LVS matched, 440 x 379 um
-with 3.49 pF of wiring and 251 MOS fingers; on its own bench at tt, VTUNE 0.6 V (the same CI run
-of 77ee95c), it settles at -89.9 deg (row -91 to -89), 3.26 GHz, with a 9.9 MHz lock range. Its wiring lowers the cores'
-lock range by about a third against the schematic: the common-source nodes and tail gates carry
-164 and 102 fF that shunt the coupling (doc/failures.md). Not yet measured: t_ready_ns and
-q_phase_ready_deg (they come with the sequencer), the model's figures and the logic's figures.
-Every unmet row and every part not built is in `signoff/pending` with its reason.
+with 3.49 pF of wiring and 251 MOS fingers; on its own bench at tt, VTUNE 0.6 V, it settles inside
+its row (-91 to -89 deg), the row still listed with a 'tool:' reason in `signoff/pending`. Its
+wiring lowers the cores' lock range by about a third against the schematic: the common-source
+nodes and tail gates carry 164 and 102 fF that shunt the coupling (doc/failures.md). Every unmet
+row and every part not built is in `signoff/pending` with its reason.
 
-CI (`.ci/run` on a clean clone with an empty HOME) took 1334 s of wall time on 8 cores for commit
-9562872 and gave the figures above; for commit 77ee95c it took 1223 s and gave the same figures. `make check` runs the two configurations side by side. A wake
-or cores run on the extracted core takes 4 to 5 minutes of one ngspice thread, the tune bench's
-two runs about 6 minutes. CI's wall time is printed at the end of `.ci/run`.
+CI (`.ci/run`) took 2623 s of wall time on 8 cores for commit 16fff05, with other simulations
+sharing the machine during its first 20 minutes, and 244.7 CPU-minutes of its runs: wake 170,
+cores 57, tune 21, model 17 (with its fault), the planted faults 10, det 8 and the rest under 4
+minutes each (`.ci/run` prints the breakdown). That is over the 200 CPU-minutes that a 2-core
+machine can finish inside CI's two hours, listed as cpu_budget. A wake or cores run on the
+extracted core takes 4 to 7 minutes of one ngspice thread, the tune bench's two runs about 6
+minutes.
 
 ![drawn core](doc/qvco_cores_layout.png)
 
 ## Commands
 
-    make wake CORNER=tt     # the wake bench at one corner, nominal devices
+    make wake CORNER=tt     # the wake bench at one corner, nominal devices, sequencer co-simulated
+    make model CORNER=tt    # the model bench: block simulations, the model's figures, the transistors' wake
+    make datasheet          # doc/datasheet.md and its plots from build/signoff/qvco (RUNS=, COMMIT=, SCHEMATIC=)
     make check              # the test command: tests, the drawn core, then signoff run on each configuration
 
 Also: `make quad` (50 mismatch samples at tt at VTUNE 0.2, 0.4 and 0.6 V, ten at slow_hot, on the
 extracted core),
+`make seq` (the sequencer's testbench and reset test in Icarus), `make flow` (the sequencer through
+the OpenROAD flow, timed at the slow and fast corners), `make tunecurve` (frequency against VTUNE
+on the extracted core at four corners, for the datasheet, about 32 CPU-minutes),
 `make tune`, `make pd`, `make vtune` (the coupled cores at VTUNE 0.1 to 1.1 V at four corners),
 `make dfda` (one core's frequency against its swing), `make crossings` (each block's bench at the
 crossings of the specification's ranges), `make directed` (one core's common-source second
@@ -142,15 +172,18 @@ schematics; `signoff/qvco_cores.toml` (kind analog) holds the drawn core: DRC, L
 one row on the extracted core. Both need build/layout/qvco_cores.gds, which `make check` and the
 bench targets draw first. `benches/blocks.toml` runs the block benches outside sign-off.
 
-`.ci/run` installs what the project uses, prints the pending list, and runs `make check`, which
-fails on SIGNOFF FAIL or ERROR.
+`.ci/run` installs what the project uses, prints the pending list, runs `make check`, which
+fails on SIGNOFF FAIL or ERROR, and prints the CPU time of the runs by bench and in all. The
+model, seq and flow benches are command benches; seq and flow run once, with no corner.
 
 ## Layout of the repository
 
 `ip/` circuits, one block a file; `benches/` ngspice decks and the block-bench configuration;
-`layout/` the core's KLayout script; `qvco/` Python: the zero-crossing phase measurement
-(`phase.py`, product code) and the post scripts of the wake and cores benches; `tests/` pytest
+`layout/` the core's KLayout script; `rtl/` the sequencer, its testbench, reset test and
+behavioural macro; `flow/` the sequencer's OpenROAD configuration, SDC and script; `qvco/` Python:
+the zero-crossing phase measurement (`phase.py`, product code), the post scripts of the wake and
+cores benches, the model (`model.py`) and the datasheet generator (`datasheet.py`); `tests/` pytest
 tests, their inputs in `tests/cases/` (written by `tests/cases/make_cases.py`) and the planted
 faults in `tests/faults/`; `signoff/` the sign-off configurations, the locked limits and the
-pending list; `doc/` the design review table (`design_review.rst`), the design failures
-(`failures.md`) and a picture of the drawn core.
+pending list; `doc/` the datasheet (generated, with its plots), the design review table
+(`design_review.rst`), the design failures (`failures.md`) and a picture of the drawn core.

@@ -344,3 +344,12 @@ bench that showed them. They are schematic simulations (ngspice 45, IHP SG13G2 m
   for 2 ns.
 - **d_cosim delayed every output by 1 ns** by default, so BIAS_EN followed ENABLE 1 ns late.
   Fix: `delay=10p` on the model card, and 10 ps on the input bridges.
+
+## Model (qvco/model.py)
+
+- **The model bench fails on the schematic core.** Without the drawn core's wiring the tanks run
+  near 3.9 GHz, and benches/model_mismatch.sp found no crossing inside its measure window (`measure
+  f_i ... out of interval`), so the command exited 2 and printed no figure (`signoff sim
+  signoff/qvco.toml model --schematic`, tt, commit 16fff05). Not fixed: the model's rows are judged
+  on the extracted core, and the datasheet's schematic column shows the model's rows as not
+  measured.
