@@ -134,8 +134,10 @@ row and every part not built is in `signoff/pending` with its reason.
 CI (`.ci/run`) took 2623 s of wall time on 8 cores for commit 16fff05, with other simulations
 sharing the machine during its first 20 minutes, and 244.7 CPU-minutes of its runs: wake 170,
 cores 57, tune 21, model 17 (with its fault), the planted faults 10, det 8 and the rest under 4
-minutes each (`.ci/run` prints the breakdown). That is over the 200 CPU-minutes that a 2-core
-machine can finish inside CI's two hours, listed as cpu_budget. A wake or cores run on the
+minutes each (`.ci/run` prints the breakdown). For commit 5990b84 (documents and the datasheet
+generator changed) a second clean-clone run on a quiet machine took 2401 s and 245.2 CPU-minutes
+and gave the same values.csv. Both are over the 30 minutes aimed at and over the 200
+CPU-minutes that a 2-core machine can finish inside CI's two hours, listed as cpu_budget. A wake or cores run on the
 extracted core takes 4 to 7 minutes of one ngspice thread, the tune bench's two runs about 6
 minutes.
 
