@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS4 := tt,slow_cold,slow_hot,fast_hot
 CROSSINGS := x_slow_cold_hv,x_fast_hot_lv,x_ss_bcs,x_ff_wcs
 
-.PHONY: wake quad tune pd vtune dfda crossings directed layout test check model datasheet tunecurve
+.PHONY: wake quad tune pd vtune dfda crossings directed layout layout-report test check model datasheet tunecurve
 
 # The macro's benches run on the drawn core's extracted netlist, so they need its GDS, and the
 # wake bench co-simulates the sequencer from its compiled image.
@@ -67,6 +67,11 @@ flow:
 layout:
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/qvco_cores.py
+
+# the drawn core's wiring on its critical nets against the budgets, from signoff's extraction
+layout-report: layout
+	$(SIGNOFF) extract signoff/qvco_cores.toml qvco_cores
+	$(PYTHON) layout/qvco_cores_report.py build/extracted/qvco_cores.spice
 
 $(GDS): layout/qvco_cores.py ip/qvco_cores.sp
 	mkdir -p build/layout

@@ -7,20 +7,20 @@
 + TG VT VP1 VP2 VP3 VN1 VN2 VN3
 
 * cross-coupled pair
-XM1A TP TN CS VSS sg13_lv_nmos w=8u l=0.13u ng=4   ; five of 8 um a side
-XM1B TP TN CS VSS sg13_lv_nmos w=8u l=0.13u ng=4
-XM1C TP TN CS VSS sg13_lv_nmos w=8u l=0.13u ng=4
-XM1D TP TN CS VSS sg13_lv_nmos w=8u l=0.13u ng=4
-XM1E TP TN CS VSS sg13_lv_nmos w=8u l=0.13u ng=4
-XM2A TN TP CS VSS sg13_lv_nmos w=8u l=0.13u ng=4
-XM2B TN TP CS VSS sg13_lv_nmos w=8u l=0.13u ng=4
-XM2C TN TP CS VSS sg13_lv_nmos w=8u l=0.13u ng=4
-XM2D TN TP CS VSS sg13_lv_nmos w=8u l=0.13u ng=4
-XM2E TN TP CS VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XM1A TP TN CS VSS sg13_lv_nmos w=10u l=0.13u ng=5   ; four of 10 um a side, two in each half of the cross-quad
+XM1B TP TN CS VSS sg13_lv_nmos w=10u l=0.13u ng=5
+XM1C TP TN CS VSS sg13_lv_nmos w=10u l=0.13u ng=5
+XM1D TP TN CS VSS sg13_lv_nmos w=10u l=0.13u ng=5
+XM2A TN TP CS VSS sg13_lv_nmos w=10u l=0.13u ng=5
+XM2B TN TP CS VSS sg13_lv_nmos w=10u l=0.13u ng=5
+XM2C TN TP CS VSS sg13_lv_nmos w=10u l=0.13u ng=5
+XM2D TN TP CS VSS sg13_lv_nmos w=10u l=0.13u ng=5
 
 * tail, switch and keeper
-XMT CS TG XS VSS sg13_lv_nmos w=98u l=1u ng=8   ; 2 mA; L = 1 um for matching; 12 um fingers carry 30% more per um than 2 um ones
-XMS XS ENS VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12   ; about 10 ohm on
+XMTA CS TG XS VSS sg13_lv_nmos w=49u l=1u ng=4   ; 2 mA in two halves, one in each half of the cross-quad; L = 1 um for matching; 12 um fingers carry 30% more per um than 2 um ones
+XMTB CS TG XS VSS sg13_lv_nmos w=49u l=1u ng=4
+XMSA XS ENS VSS VSS sg13_lv_nmos w=30u l=0.13u ng=6   ; about 10 ohm on, split like the tail
+XMSB XS ENS VSS VSS sg13_lv_nmos w=30u l=0.13u ng=6
 XMK CS NB_TAIL VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4   ; 0.2 mA holds CS near 0.7 V before CORE_EN, too little to start the core
 
 * tail gate: bias through R_b, the other core's second harmonic through Cc
@@ -89,10 +89,15 @@ XCSN TN SEEDN cap_cmim w=7u l=7u
 + SEED_I SEED_Q
 
 * enable driver
-XE1P ENN CORE_EN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XE1N ENN CORE_EN VSS VSS sg13_lv_nmos w=2u l=0.13u
-XE2P ENS ENN VDD VDD sg13_lv_pmos w=24u l=0.13u ng=8   ; two tail switches, two Ck and the pre-charge switches
-XE2N ENS ENN VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4
+* drawn in two mirrored halves, one beside each core
+XE1PA ENN CORE_EN VDD VDD sg13_lv_pmos w=2u l=0.13u
+XE1PB ENN CORE_EN VDD VDD sg13_lv_pmos w=2u l=0.13u
+XE1NA ENN CORE_EN VSS VSS sg13_lv_nmos w=1u l=0.13u
+XE1NB ENN CORE_EN VSS VSS sg13_lv_nmos w=1u l=0.13u
+XE2PA ENS ENN VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4   ; two tail switches, two Ck and the pre-charge switches
+XE2PB ENS ENN VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4
+XE2NA ENS ENN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
+XE2NB ENS ENN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
 
 * cores
 XI VDD VSS IP_T IN_T CSI CSQ NB_TAIL_I VTUNE VB_VAR ENS ENN SEED_I VSS

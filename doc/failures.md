@@ -239,6 +239,13 @@ bench that showed them. They are schematic simulations (ngspice 45, IHP SG13G2 m
 
 ## Drawn core (layout/qvco_cores.py)
 
+The first drawing routed both cores through a channel of trunks beside interleaved rows (440 x
+379 um, 3.49 pF of wiring); the items up to the tail fingers concern it. The present drawing
+places every part explicitly: a cross-quad of pairs and tails at the centre, each half-cell with
+its own spine of risers beside it, one channel where core I's and core Q's tracks cross the
+centre line, and the varactor groups on a diagonal (320 x 268 um). `make layout-report` prints
+its wiring against the budgets.
+
 - **Tank nodes differed by up to 70 fF between the cores** in the first layout: net order in the
   shared tracks followed the net names. Fix: core Q drawn as the mirror image of core I, twin
   nets in the same slots: 0.01 fF.
@@ -247,10 +254,10 @@ bench that showed them. They are schematic simulations (ngspice 45, IHP SG13G2 m
   between the cores' tracks: about 1 fF.
 - **The wiring pulled the core to 2.56 GHz and -96 deg**: full-width tracks to full-height trunks
   at the cell's edge put 410 to 450 fF on each tank node and 158 fF between the two tank nodes of
-  a core. Fix: local trunks in a channel beside the rows, MIM shelves beside their devices: 136 fF
-  a tank node, 9 fF between the two, 2.97 pF of wiring in all; the extracted core then settles at
-  -87.1 deg at 3.01 GHz (open: 1 to 2 fF between twin nets, and the frequency).
-- **LU.b at the ends of the P-band varactor rows**: the varactor rows' dummy sample was
+  a core. Fix in the first drawing: local trunks in a channel beside the rows, MIM shelves beside
+  their devices: 136 fF a tank node, 9 fF between the two, 2.97 pF of wiring in all, and -87.1 deg
+  at 3.01 GHz.
+- **LU.b at the ends of the P-band varactor rows** of the first drawing: the varactor rows' dummy sample was
   overwritten by the pair section, so they got NMOS dummies. Fix: its own name.
 - **The extracted core settled at -86.1 deg (row -91 to -89)** with every twin net within
   0.1 fF. Cutting the couplings between the cores where they were largest (common-source nodes,
@@ -265,10 +272,11 @@ bench that showed them. They are schematic simulations (ngspice 45, IHP SG13G2 m
   phase by 7 deg. Fix: every tank and varactor trunk of a core runs over one span, so that each
   crossing meets its P and N trunks alike (the differential sum falls to 0.2 fF). Core I's and
   core Q's trunks sit in their own groups behind VSS shield columns, and VSS wall taps and shield
-  tracks separate the two cores' devices and rows. The extracted core settles at -89.2 deg in
+  tracks separate the two cores' devices and rows. That drawing then settled at -89.2 deg in
   `signoff run signoff/qvco_cores.toml` (tt, VTUNE 0.6 V), and at -89.4 and -88.5 deg at VTUNE
-  0.1 and 1.1 V.
-- **The longer trunks lowered the frequency further** (3.02 GHz at VTUNE 1.1 V on the extracted
+  0.1 and 1.1 V. The present drawing keeps the rule: each crossing of the channel meets P and N
+  alike.
+- **The longer trunks of the first drawing lowered the frequency further** (3.02 GHz at VTUNE 1.1 V on the extracted
   core, 3.41 GHz on the schematic). The wiring of the tank and varactor nodes acts as 310 to
   400 fF more on each tank node, more where the varactors are small. Fix: fixed tank MIM of
   22.3 um instead of 26.8 um. The extracted core then tunes from 2.937 to 3.334 GHz in the cores
@@ -280,8 +288,38 @@ bench that showed them. They are schematic simulations (ngspice 45, IHP SG13G2 m
   macro drew 10.9 mA, the buffered swing rose from 1.28 to 1.44 Vppd toward the coupling's null,
   and the wake's mismatch run at tt spread from -100.9 to -82.4 deg with five samples never locked.
   Fix: 98 um in 8 fingers (2.23 mA at that bias; its ratio to the 2 um unit diode is within 5% of
-  the old tail's at ss and ff). The extracted core then settles at -89.9 deg at 3.26 GHz (tt, VTUNE
+  the old tail's at ss and ff). The first drawing then settled at -89.9 deg at 3.26 GHz (tt, VTUNE
   0.6 V) in `signoff run signoff/qvco_cores.toml`.
+- **The edge trunks of the present drawing landed on the tuning capacitor.** The cell's half-width
+  was left at 110 um when the tuning capacitor and the bias string were moved beside the
+  cross-quad, so the Metal4 trunks crossed the MIM pads' Metal4 straps, and LVS found all four
+  tank ports shorted to CORE_EN. Fix: trunks at 160 um from the centre, outside every part.
+- **Tracks that join a half-cell's tracks stopped short of them.** Cc, Ck, R_b and the keeper
+  reach the half-cells' tail gate and common-source tracks from the side, and a half-cell track
+  begins at its first pin, not at the guard ring, so LVS found XI_TG, CSI and their twins open.
+  Fix: every joining track runs to 15 um from the centre line.
+- **Trunk risers tied every track of their net.** The half-cells' VSS and ENS tracks then ran out to
+  the edge trunks, under Ck and over the bias string (XI_TG 72.6 fF). Fix: a trunk ties only the
+  tracks that reach it. The cross-quad's VSS then had no metal path to the trunks (LVS: the
+  keeper's source open), so the outermost VSS riser of each spine runs up to the groups' VSS
+  track.
+- **The first DRC run of the present drawing found four rules**: Metal4 and Metal3 end caps at
+  risers that ended on their last via, the Metal2 area of straps shorter than 0.7 um, and Metal1
+  space where a dummy's gate bar was tied to its strip at L = 1 um (the bar starts at the poly, not
+  at the strip). Fix: risers run 0.2 um past their last track, tracks 0.05 um past their risers,
+  short straps are lengthened, and the tie runs along the bar to the gate pin.
+- **The common-source nodes and tail gates still carry 78 and 69 fF** (budget 40 fF). The
+  devices themselves account for much of it: the pair's source strips beside its drains give
+  13 to 14 fF from each CS node to each tank node, and the bottom plate of Cc alone is about
+  20 fF of XI_TG to VSS. The rest is the channel's crossing tracks and the spine risers, which
+  run at 0.6 um beside VSS shields. Open: wider spacing beside the shields, and a shorter path
+  from the tail gates to Cc.
+- **The present drawing settles at -88.1 deg** (row -91 to -89) at 3.47 GHz with a lock range of
+  10.3 MHz in the cores bench at tt, VTUNE 0.6 V, although its twin nets agree within 0.21 fF and
+  the net tank-to-tank coupling is 0.04 fF. The tank and varactor nodes carry less wiring than in
+  the first drawing (95 against 159 fF a tank node), so the core runs 210 MHz higher, and the
+  lighter CS nodes and tail gates change the phase of the coupling. Open: the coupling network and
+  the fixed tank MIM, whose size still assumes the first drawing's wiring.
 
 ## Benches
 
