@@ -40,24 +40,24 @@ XCB2 B2 VSS cap_cmim w=18u l=18u
 XCB3 B3 VSS cap_cmim w=18u l=18u
 
 * varactors, three groups a side: tank -> Cs -> source/drain node; gate at VT, well at VDD
-XCP1 TP VP1 cap_cmim w=24.5u l=24.5u   ; Cs 0.9 pF
-XCP2 TP VP2 cap_cmim w=24.5u l=24.5u
-XCP3 TP VP3 cap_cmim w=24.5u l=24.5u
-XCN1 TN VN1 cap_cmim w=24.5u l=24.5u
-XCN2 TN VN2 cap_cmim w=24.5u l=24.5u
-XCN3 TN VN3 cap_cmim w=24.5u l=24.5u
-XVP1A VP1 VT VP1 VDD sg13_lv_pmos w=18u l=1u ng=3   ; L = 1 um for matching
-XVP1B VP1 VT VP1 VDD sg13_lv_pmos w=18u l=1u ng=3
-XVP2A VP2 VT VP2 VDD sg13_lv_pmos w=18u l=1u ng=3
-XVP2B VP2 VT VP2 VDD sg13_lv_pmos w=18u l=1u ng=3
-XVP3A VP3 VT VP3 VDD sg13_lv_pmos w=18u l=1u ng=3
-XVP3B VP3 VT VP3 VDD sg13_lv_pmos w=18u l=1u ng=3
-XVN1A VN1 VT VN1 VDD sg13_lv_pmos w=18u l=1u ng=3
-XVN1B VN1 VT VN1 VDD sg13_lv_pmos w=18u l=1u ng=3
-XVN2A VN2 VT VN2 VDD sg13_lv_pmos w=18u l=1u ng=3
-XVN2B VN2 VT VN2 VDD sg13_lv_pmos w=18u l=1u ng=3
-XVN3A VN3 VT VN3 VDD sg13_lv_pmos w=18u l=1u ng=3
-XVN3B VN3 VT VN3 VDD sg13_lv_pmos w=18u l=1u ng=3
+XCP1 TP VP1 cap_cmim w=27.4u l=27.4u   ; Cs 1.1 pF
+XCP2 TP VP2 cap_cmim w=27.4u l=27.4u
+XCP3 TP VP3 cap_cmim w=27.4u l=27.4u
+XCN1 TN VN1 cap_cmim w=27.4u l=27.4u
+XCN2 TN VN2 cap_cmim w=27.4u l=27.4u
+XCN3 TN VN3 cap_cmim w=27.4u l=27.4u
+XVP1A VP1 VT VP1 VDD sg13_lv_pmos w=22.5u l=1u ng=3   ; L = 1 um for matching; with Cs, the range that 100 fF of tank wiring leaves
+XVP1B VP1 VT VP1 VDD sg13_lv_pmos w=22.5u l=1u ng=3
+XVP2A VP2 VT VP2 VDD sg13_lv_pmos w=22.5u l=1u ng=3
+XVP2B VP2 VT VP2 VDD sg13_lv_pmos w=22.5u l=1u ng=3
+XVP3A VP3 VT VP3 VDD sg13_lv_pmos w=22.5u l=1u ng=3
+XVP3B VP3 VT VP3 VDD sg13_lv_pmos w=22.5u l=1u ng=3
+XVN1A VN1 VT VN1 VDD sg13_lv_pmos w=22.5u l=1u ng=3
+XVN1B VN1 VT VN1 VDD sg13_lv_pmos w=22.5u l=1u ng=3
+XVN2A VN2 VT VN2 VDD sg13_lv_pmos w=22.5u l=1u ng=3
+XVN2B VN2 VT VN2 VDD sg13_lv_pmos w=22.5u l=1u ng=3
+XVN3A VN3 VT VN3 VDD sg13_lv_pmos w=22.5u l=1u ng=3
+XVN3B VN3 VT VN3 VDD sg13_lv_pmos w=22.5u l=1u ng=3
 XRP1 VB_VAR VP1 VSS rppd w=0.5u l=11u   ; R_var about 6 kohm: a small loss on the tank
 XRP2 B2 VP2 VSS rppd w=0.5u l=11u
 XRP3 B3 VP3 VSS rppd w=0.5u l=11u
@@ -74,8 +74,8 @@ XSN2 B2 ENS VN2 VDD sg13_lv_pmos w=6u l=0.13u ng=2
 XSN3 B3 ENN VN3 VSS sg13_lv_nmos w=3u l=0.13u
 
 * fixed tank capacitance
-XCFP TP VSS cap_cmim w=22.3u l=22.3u   ; with about 350 fF of drawn wiring a node: 2.9 to 3.4 GHz at tt
-XCFN TN VSS cap_cmim w=22.3u l=22.3u
+XCFP TP VSS cap_cmim w=22.8u l=22.8u   ; with about 100 fF of wiring a node: 2.90 to 3.49 GHz at tt, centred over the corners
+XCFN TN VSS cap_cmim w=22.8u l=22.8u
 
 * seed elements, one on each tank node
 XCSP TP SEEDP cap_cmim w=7u l=7u   ; 75 fF: a 1.2 V edge gives about 50 mV

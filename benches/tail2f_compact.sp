@@ -1,0 +1,68 @@
+tail2f_compact: second harmonics along the coupling path, compact core's wiring
+* The cores bench's circuit and wiring estimate, run once without an offset. The record holds
+* both tank voltages, both common-source nodes, both tail gates and both tail currents, from
+* which the post (qvco.coupling_post) reads each core's second harmonics along the path.
+.include ../ip/qvco_cores.sp
+.include ../ip/qvco_seed.sp
+.include ../ip/tank_inductor.sp
+.include bdrv.sp
+.param vt=0.6 vbv=0.9 dcq=0 wire_c=100f wire_n=40f
+VDD vdd 0 {vdd}
+VBEN vben 0 {vdd}
+IRB vdd nb 50u
+XDB nb nb 0 0 sg13_lv_nmos w=2u l=0.5u
+RBT nb nbt 1k
+CBT nbt 0 12p
+VVB vbs 0 {vbv}
+RVB vbs vbvar 20
+VTU vtu 0 {vt}
+RTU vtu vtune 1k
+VEN en0 0 pwl(0 0 5n 0 5.1n {vdd})
+XDE en0 coreen vben 0 bdrv
+XS vdd 0 coreen seedi seedq qvco_seed
+XC vdd 0 ip in qp qn nbt nbt vbvar vtune coreen seedi seedq qvco_cores
+XL1 ip vdd tank_inductor
+XL2 in vdd tank_inductor
+XL3 qp vdd tank_inductor
+XL4 qn vdd tank_inductor
+CB1 ip 0 {45f+wire_c}
+CB2 in 0 {45f+wire_c}
+CB3 qp 0 {45f+wire_c+dcq}
+CB4 qn 0 {45f+wire_c+dcq}
+* compact core's wiring estimate, on each common-source node, tail gate and varactor node
+XWI_CS xc.csi 0 cparasitic c={wire_n}
+XWI_TG xc.xi_tg 0 cparasitic c={wire_n}
+XWI_VP1 xc.xi_vp1 0 cparasitic c={wire_n}
+XWI_VP2 xc.xi_vp2 0 cparasitic c={wire_n}
+XWI_VP3 xc.xi_vp3 0 cparasitic c={wire_n}
+XWI_VN1 xc.xi_vn1 0 cparasitic c={wire_n}
+XWI_VN2 xc.xi_vn2 0 cparasitic c={wire_n}
+XWI_VN3 xc.xi_vn3 0 cparasitic c={wire_n}
+XWQ_CS xc.csq 0 cparasitic c={wire_n}
+XWQ_TG xc.xq_tg 0 cparasitic c={wire_n}
+XWQ_VP1 xc.xq_vp1 0 cparasitic c={wire_n}
+XWQ_VP2 xc.xq_vp2 0 cparasitic c={wire_n}
+XWQ_VP3 xc.xq_vp3 0 cparasitic c={wire_n}
+XWQ_VN1 xc.xq_vn1 0 cparasitic c={wire_n}
+XWQ_VN2 xc.xq_vn2 0 cparasitic c={wire_n}
+XWQ_VN3 xc.xq_vn3 0 cparasitic c={wire_n}
+.option method=gear reltol=1e-4
+.save v(ip) v(in) v(qp) v(qn) v(xc.csi) v(xc.csq) v(xc.xi_tg) v(xc.xq_tg)
++ @n.xc.xi.xmt.nsg13_lv_nmos[ids] @n.xc.xq.xmt.nsg13_lv_nmos[ids]
+.tran 4p 60n
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+let i_tail_i = @n.xc.xi.xmt.nsg13_lv_nmos[ids]
+let i_tail_q = @n.xc.xq.xmt.nsg13_lv_nmos[ids]
+meas tran idc_i avg i_tail_i from=50n to=60n
+meas tran idc_q avg i_tail_q from=50n to=60n
+let tail_i_ma = idc_i*1e3
+let tail_q_ma = idc_q*1e3
+echo "tail_i_ma = $&tail_i_ma"
+echo "tail_q_ma = $&tail_q_ma"
+wrdata $inputdir/wave.txt v(ip) v(in) v(qp) v(qn) v(xc.csi) v(xc.csq) v(xc.xi_tg) v(xc.xq_tg) i_tail_i i_tail_q
+.endc
+.end

@@ -110,6 +110,47 @@ bench that showed them. They are schematic simulations (ngspice 45, IHP SG13G2 m
   core still puts 11 of 150 samples outside at tt (sigma 2.1 to 2.8 deg, record in
   doc/design_review.rst), which stays listed as quadrature_yield.
 
+- **Lock range with the compact core's wiring budget (open).** The compact core is drawn to at
+  most 40 fF on each common-source node, tail gate and varactor node and about 100 fF on each
+  tank node. These are estimated in the bench copies of benches/compact.toml (wire_n and wire_c,
+  kit element cparasitic), never in the schematic. With 250 fF less on each tank node the fixed
+  MIM alone cannot centre the band, so the varactors and their Cs were made 25% larger and the
+  fixed MIM set for equal margin at both ends. The cores bench then gives, at VTUNE 0.1, 0.5 and
+  1.1 V (build/base-compact):
+
+  | Corner | Lock range (MHz) | Phase (deg) | f (GHz) | Swing (Vppd) |
+  |---|---|---|---|---|
+  | tt | 11.9, 12.4, 13.1 | -89.7, -89.7, -89.7 | 2.900, 3.268, 3.493 | 1.39, 1.63, 1.80 |
+  | slow_cold | 15.7, 17.2, 16.8 | -89.7, -89.9, -89.8 | 2.869, 3.210, 3.384 | 1.51, 1.77, 1.92 |
+  | slow_hot | 9.6, 11.8, 13.7 | -89.5, -89.9, -89.8 | 2.826, 3.177, 3.380 | 1.11, 1.39, 1.57 |
+  | fast_hot | 8.5, 7.7, 8.9 | -89.8, -89.4, -89.5 | 2.926, 3.315, 3.611 | 1.27, 1.49, 1.67 |
+
+  What sets it, from the compact bench copies at tt unless noted. One core alone
+  (build/cs2f-k125, VTUNE 0.6 V) has its common-source second harmonic at 34.6, 33.1, 26.3, 16.9,
+  7.5 and 21.0 mV for 1.41, 1.66, 1.85, 2.03, 2.19 and 2.48 Vppd, so the cores at 2 mA run past
+  the peak and towards the null. Coupled at VTUNE 0.5 V (build/tail2f-probe, build/tail2f-base-fh),
+  the second harmonic that reaches the other core is 16.4 mV (fast_hot 11.9 mV), its tail gate
+  keeps 0.71 of it (Cc against C_TG), and the tail's 2f current is 105 uA (fast_hot 62 uA) at
+  103 to 106 deg from the peaks of |v|, nearly in quadrature with them. One core's df/dA is
+  -5.9 to -95.6 MHz/Vppd at tt and -5.2 to -110 MHz/Vppd at fast_hot (build/dfda-base-tt,
+  build/dfda-base-fh), least negative at VTUNE 0.1 V. The lock range at tt stays at 12 to 13 MHz
+  while df/dA goes from -6 to -77 MHz/Vppd, because the amplitude path needs a 2f tail current in
+  phase with the peaks, and the tail delivers little of that.
+  Attempts, each the cores bench with the wiring estimate:
+  (1) A common-gate 2f stage in each core (build/a1-12): the tail's drain moved to a new node
+  INJ, a 40/0.13 um device from CS to INJ with its gate at VB_VAR through 2 kohm and 2 pF, Cc from
+  the other core's CS into INJ instead of the tail gate, and Ck removed, with 40 fF of wiring on
+  INJ and on the gate. The tail's 2f current rose to 278 uA (fast_hot 216 uA) at -6 to -10 deg,
+  in phase with the peaks (build/a1-tail2f). Lock range 15.0, 12.3, 18.0 MHz at tt, 13.7, 12.6,
+  17.5 at slow_cold, 7.1, 8.6, 12.4 at slow_hot and 13.4, 11.4, 15.9 at fast_hot, phase -90.95 to
+  -89.65 deg. It fails at slow_hot because INJ sits at only 0.15 to 0.30 V, so the tail is in
+  triode and carries 1.39 to 1.43 mA instead of 1.9 mA (swing 0.75 Vppd at slow_hot, VTUNE
+  0.1 V). (2) The same with the common-gate device at 120 um for less gate-source voltage
+  (build/a2-probe, VTUNE 0.5 V): 11.7, 12.9 and 9.8 MHz at tt, slow_cold and fast_hot with the
+  phase at -92.0 and -92.3 deg, outside -91 to -89, from its larger capacitance on CS and INJ.
+  Neither is kept. The next step is the common-gate stage with enough headroom for the tail,
+  which needs a gate bias above VB_VAR that tracks the common-source level.
+
 ## Seed (ip/qvco_seed.sp)
 
 - **Falling seed edges and a 116 ps Q delay.** Three inversions in the I path gave a falling edge;
