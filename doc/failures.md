@@ -148,8 +148,31 @@ bench that showed them. They are schematic simulations (ngspice 45, IHP SG13G2 m
   0.1 V). (2) The same with the common-gate device at 120 um for less gate-source voltage
   (build/a2-probe, VTUNE 0.5 V): 11.7, 12.9 and 9.8 MHz at tt, slow_cold and fast_hot with the
   phase at -92.0 and -92.3 deg, outside -91 to -89, from its larger capacitance on CS and INJ.
-  Neither is kept. The next step is the common-gate stage with enough headroom for the tail,
-  which needs a gate bias above VB_VAR that tracks the common-source level.
+  Neither is kept. (3) The common-gate stage of (1) with its gate on a divider from ENS instead of
+  VB_VAR (rppd 1 um wide, 2 kohm over 38 kohm, so VG is 0.95 of the supply and about 30 uA a core
+  flows only while the cores run), with its own 2 pF filter cap per core. Because the
+  common-source level follows the supply (about 0.5 V at the slow corners, 0.81 V at fast_hot), INJ
+  then sits at 0.28 V at slow_hot and 0.58 V at fast_hot, and the tail carries 1.52 and 1.69 mA
+  (VTUNE 0.5 V, build/a3k85-probe, a3k90-probe and a3k95-probe for ratios of 0.85, 0.90 and
+  0.95). The cores bench (build/a3k95-12) gives:
+
+  | Corner | Lock range (MHz) | Phase (deg) | f (GHz) | Swing (Vppd) |
+  |---|---|---|---|---|
+  | tt | 24.1, 17.9, 25.3 | -89.8, -91.4, -90.4 | 2.886, 3.264, 3.481 | 1.26, 1.49, 1.65 |
+  | slow_cold | 22.0, 18.3, 25.5 | -90.1, -91.6, -90.3 | 2.857, 3.211, 3.369 | 1.25, 1.50, 1.64 |
+  | slow_hot | 13.4, 12.4, 18.1 | -89.8, -91.6, -90.5 | 2.816, 3.173, 3.369 | 0.97, 1.22, 1.37 |
+  | fast_hot | 19.5, 13.3, 18.8 | -89.8, -90.4, -90.3 | 2.915, 3.311, 3.603 | 1.20, 1.42, 1.60 |
+
+  Every point is above 10 MHz and the tuning ends hold, but at VTUNE 0.5 V the phase is -91.4 to
+  -91.6 deg at tt and at both slow corners, outside -91 to -89 deg. The ratio 0.90
+  (build/a3k90-12) gives less lock range (10.6 MHz at slow_hot) and the same -91.4 deg, so the
+  phase error comes with the common-gate path (attempt 1 had -90.9 deg there), not with the
+  headroom. The gate's RC (about 4 ns) also delays the start: the tails reach full current 20 to
+  30 ns after CORE_EN at the slow corners, where the bench locks 18 to 28 ns after the edge
+  instead of 9 to 14 ns. With Ck removed the tail gate no longer takes the edge through Cc, but
+  at slow_cold it still dips 54 mV as the tail switch closes and recovers within 25 ns. Not kept,
+  because of the phase at VTUNE 0.5 V. The next step is to find what sets that phase error (the two cores' swings
+  differ by 0.8% there, and df/dA is near its most negative).
 
 ## Seed (ip/qvco_seed.sp)
 
