@@ -17,16 +17,27 @@ XM2C TN TP CS VSS sg13_lv_nmos w=10u l=0.13u ng=5
 XM2D TN TP CS VSS sg13_lv_nmos w=10u l=0.13u ng=5
 
 * tail, switch and keeper
-XMTA CS TG XS VSS sg13_lv_nmos w=49u l=1u ng=4   ; 2 mA in two halves, one in each half of the cross-quad; L = 1 um for matching; 12 um fingers carry 30% more per um than 2 um ones
-XMTB CS TG XS VSS sg13_lv_nmos w=49u l=1u ng=4
+XMTA INJ TG XS VSS sg13_lv_nmos w=49u l=1u ng=4   ; 2 mA in two halves, one in each half of the cross-quad; L = 1 um for matching; 12 um fingers carry 30% more per um than 2 um ones
+XMTB INJ TG XS VSS sg13_lv_nmos w=49u l=1u ng=4
 XMSA XS ENS VSS VSS sg13_lv_nmos w=30u l=0.13u ng=6   ; about 10 ohm on, split like the tail
 XMSB XS ENS VSS VSS sg13_lv_nmos w=30u l=0.13u ng=6
 XMK CS NB_TAIL VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4   ; 0.2 mA holds CS near 0.7 V before CORE_EN, too little to start the core
 
-* tail gate: bias through R_b, the other core's second harmonic through Cc
+* tail gate
 XRB NB_TAIL TG VSS rppd w=2u l=2u   ; about 300 ohm: follows NB_TAIL in under 1 ns
-XCC CC TG cap_cmim w=45u l=45u   ; Cc about 3 pF
-XCK ENS TG cap_cmim w=16u l=16u   ; returns the charge that the enable edge pulls through Cc
+
+* common-gate stage: the other core's second harmonic enters through Cc at the low-impedance INJ
+XMGA CS VG INJ VSS sg13_lv_nmos w=20u l=0.13u ng=4   ; 40 um in two halves like the tail; 120 um lost quadrature
+XMGB CS VG INJ VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XCC CC INJ cap_cmim w=45u l=45u   ; Cc about 3 pF
+
+* common-gate bias: 0.95 of the supply from ENS, so it draws nothing in power-down and tracks CS
+XRG1 ENS VG VSS rppd w=1u l=7.42u   ; 2 kohm
+XRG2A VG RG1 VSS rppd w=1u l=36.47u   ; 38 kohm in four segments
+XRG2B RG1 RG2 VSS rppd w=1u l=36.47u
+XRG2C RG2 RG3 VSS rppd w=1u l=36.47u
+XRG2D RG3 VSS VSS rppd w=1u l=36.47u
+XCG VG VSS cap_cmim w=36u l=36u   ; 2 pF: holds VG at 2f
 
 * tuning node
 XRT VTUNE VT VSS rppd w=2u l=2u   ; about 300 ohm: keeps this core's 2f off the shared pin
@@ -46,7 +57,7 @@ XCP3 TP VP3 cap_cmim w=27.4u l=27.4u
 XCN1 TN VN1 cap_cmim w=27.4u l=27.4u
 XCN2 TN VN2 cap_cmim w=27.4u l=27.4u
 XCN3 TN VN3 cap_cmim w=27.4u l=27.4u
-XVP1A VP1 VT VP1 VDD sg13_lv_pmos w=22.5u l=1u ng=3   ; L = 1 um for matching; with Cs, the range that 100 fF of tank wiring leaves
+XVP1A VP1 VT VP1 VDD sg13_lv_pmos w=22.5u l=1u ng=3   ; L = 1 um for matching; with Cs, the range that about 100 fF of tank wiring leaves
 XVP1B VP1 VT VP1 VDD sg13_lv_pmos w=22.5u l=1u ng=3
 XVP2A VP2 VT VP2 VDD sg13_lv_pmos w=22.5u l=1u ng=3
 XVP2B VP2 VT VP2 VDD sg13_lv_pmos w=22.5u l=1u ng=3
@@ -94,14 +105,21 @@ XE1PA ENN CORE_EN VDD VDD sg13_lv_pmos w=2u l=0.13u
 XE1PB ENN CORE_EN VDD VDD sg13_lv_pmos w=2u l=0.13u
 XE1NA ENN CORE_EN VSS VSS sg13_lv_nmos w=1u l=0.13u
 XE1NB ENN CORE_EN VSS VSS sg13_lv_nmos w=1u l=0.13u
-XE2PA ENS ENN VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4   ; two tail switches, two Ck and the pre-charge switches
+XE2PA ENS ENN VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4   ; two tail switches, the common-gate dividers and the pre-charge switches
 XE2PB ENS ENN VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4
 XE2NA ENS ENN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
 XE2NB ENS ENN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
 
+* idle seed outputs: the N tank nodes see the same output stage as the driven P nodes, held
+* high while running. A plain VSS there left the tanks unbalanced and moved the phase by up to 1.4 deg.
+XDIP SIDLE_I VSS VDD VDD sg13_lv_pmos w=11u l=0.26u ng=2   ; as the seed block's output PMOS
+XDIN SIDLE_I VSS VSS VSS sg13_lv_nmos w=1u l=0.13u   ; as its output NMOS, off
+XDQP SIDLE_Q VSS VDD VDD sg13_lv_pmos w=11u l=0.26u ng=2
+XDQN SIDLE_Q VSS VSS VSS sg13_lv_nmos w=1u l=0.13u
+
 * cores
-XI VDD VSS IP_T IN_T CSI CSQ NB_TAIL_I VTUNE VB_VAR ENS ENN SEED_I VSS
+XI VDD VSS IP_T IN_T CSI CSQ NB_TAIL_I VTUNE VB_VAR ENS ENN SEED_I SIDLE_I
 + XI_TG XI_VT XI_VP1 XI_VP2 XI_VP3 XI_VN1 XI_VN2 XI_VN3 qvco_core
-XQ VDD VSS QP_T QN_T CSQ CSI NB_TAIL_Q VTUNE VB_VAR ENS ENN SEED_Q VSS
+XQ VDD VSS QP_T QN_T CSQ CSI NB_TAIL_Q VTUNE VB_VAR ENS ENN SEED_Q SIDLE_Q
 + XQ_TG XQ_VT XQ_VP1 XQ_VP2 XQ_VP3 XQ_VN1 XQ_VN2 XQ_VN3 qvco_core
 .ends qvco_cores
