@@ -27,17 +27,9 @@ XMK CS NB_TAIL VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4   ; 0.2 mA holds CS near 0.
 XRB NB_TAIL TG VSS rppd w=2u l=2u   ; about 300 ohm: follows NB_TAIL in under 1 ns
 
 * common-gate stage: the other core's second harmonic enters through Cc at the low-impedance INJ
-XMGA CS VG INJ VSS sg13_lv_nmos w=20u l=0.13u ng=4   ; 40 um in two halves like the tail; 120 um lost quadrature
-XMGB CS VG INJ VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XCC CC INJ cap_cmim w=45u l=45u   ; Cc about 3 pF
-
-* common-gate bias: 0.95 of the supply from ENS, so it draws nothing in power-down and tracks CS
-XRG1 ENS VG VSS rppd w=1u l=7.42u   ; 2 kohm
-XRG2A VG RG1 VSS rppd w=1u l=36.47u   ; 38 kohm in four segments
-XRG2B RG1 RG2 VSS rppd w=1u l=36.47u
-XRG2C RG2 RG3 VSS rppd w=1u l=36.47u
-XRG2D RG3 VSS VSS rppd w=1u l=36.47u
-XCG VG VSS cap_cmim w=36u l=36u   ; 2 pF: holds VG at 2f
+XMGA CS ENS INJ VSS sg13_lv_nmos w=20u l=0.13u ng=4   ; 40 um in two halves like the tail; 120 um lost quadrature. Gate on ENS: on with the tail switch, no bias ramp
+XMGB CS ENS INJ VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XCC CC INJ cap_cmim w=45u l=45u   ; Cc about 3 pF, bottom plate on INJ
 
 * tuning node
 XRT VTUNE VT VSS rppd w=2u l=2u   ; about 300 ohm: keeps this core's 2f off the shared pin
@@ -105,7 +97,7 @@ XE1PA ENN CORE_EN VDD VDD sg13_lv_pmos w=2u l=0.13u
 XE1PB ENN CORE_EN VDD VDD sg13_lv_pmos w=2u l=0.13u
 XE1NA ENN CORE_EN VSS VSS sg13_lv_nmos w=1u l=0.13u
 XE1NB ENN CORE_EN VSS VSS sg13_lv_nmos w=1u l=0.13u
-XE2PA ENS ENN VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4   ; two tail switches, the common-gate dividers and the pre-charge switches
+XE2PA ENS ENN VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4   ; two tail switches, the common-gate devices and the pre-charge switches
 XE2PB ENS ENN VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4
 XE2NA ENS ENN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
 XE2NB ENS ENN VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2
