@@ -30,8 +30,8 @@ MIM_TAB = 2.0
 # The tracks of both cores cross the centre line in one channel, core I's in its upper half and
 # core Q's in the lower half, each between VSS shields. Every Q riser from the upper right crosses
 # every I track once, so each I net meets each Q net in one crossing, P and N alike.
-CROSSING = ["XS", "VT", "B2", "B3", None, "TG", None, "CS", None, "TN", None, "TP", None]
-SPINE = [None, "TP", None, "TN", None, "CS", None, "TG", None, "XS", "VT", "B2", "B3", None]
+CROSSING = ["XS", "VT", "B2", "B3", "TG", "INJ", None, "CS", None, "TN", None, "TP", None]
+SPINE = [None, "TP", None, "TN", None, "CS", None, "INJ", "TG", "XS", "VT", "B2", "B3", None]
 SPINE_X0 = 1.0                   # first spine riser from the centre line
 JOG_X0 = 15.0                    # first riser of core I's lower half after its jog
 CHANNEL_EDGE = 12.0
@@ -86,7 +86,7 @@ class Frame:
             return f"CS{self.core}"
         if name in ("VDD", "VSS", "ENS", "ENN", "VB_VAR", "VTUNE"):
             return name
-        if name in ("NB_TAIL", "SEED"):
+        if name in ("NB_TAIL", "SEED", "SIDLE"):
             return f"{name}_{self.core}"
         return f"X{self.core}_{name}"
 
@@ -320,12 +320,27 @@ def tap_item(pen, kind, height, y):
     return (lambda x: tap(pen, kind, x, y, 1.0, height, net), 1.0)
 
 
+def idle(pen, dev, seed_x):
+    """The idle seed output (PMOS up, NMOS off) above the N-side seed MIM, whose left edge is seed_x."""
+    y = 110.0
+    pmos, nmos = dev["XDIP"], dev["XDIN"]
+    finger = pmos["w"] / pmos["ng"]
+    items = [tap_item(pen, "ptap1", 3.0, y), mos_item(pen, "nmos", nmos, "SIDLE", "VSS", "VSS", y),
+             tap_item(pen, "ntap1", finger, y), mos_item(pen, "pmos", pmos, "SIDLE", "VSS", "VDD", y)]
+    got, starts = row(pen, items, seed_x + 6.0, y, gap=1.5)
+    pen.box("NWell", starts[2] - 0.31, y - 0.31, starts[3] + items[3][1] + 0.31, y + finger + 0.31)
+    wire(pen, got, {"SIDLE": 116.3, "VDD": 117.2, "VSS": 118.1}, {"VSS": 108.7})
+
+    # SIDLE down to the seed MIM's track
+    pen.riser("SIDLE", starts[0] - 1.5, 96.65, 116.3)
+
+
 def half(pen, dev):
     """One half-cell of the cross-quad and the groups of one side, in the upper-left frame."""
-    pair, tail, switch = dev["XM1A"], dev["XMTA"], dev["XMSA"]
+    pair, tail, switch, common = dev["XM1A"], dev["XMTA"], dev["XMSA"], dev["XMGA"]
     tail_finger = tail["w"] / tail["ng"]
     pins = []
-    ring(pen, -38.0, 21.0, -13.4, 58.0)
+    ring(pen, -38.0, 21.0, -13.4, 58.9)
 
     # tail switch, tail and pair, each pair side as A B B A
     right = -15.4
@@ -333,14 +348,21 @@ def half(pen, dev):
     wire(pen, got, {"VSS": 29.8, "XS": 30.7}, {"ENS": 22.7})
     edge = lambda y: (lambda x: dummy(pen, "nmos", tail_finger, tail["l"], x, y, "VSS")[0],
                       mos_width(pen, "nmos", tail_finger, tail["l"]))
-    got, _ = row(pen, [edge(32.85), mos_item(pen, "nmos", tail, "CS", "TG", "XS", 32.85), edge(32.85)], right, 32.85)
-    wire(pen, got, {"XS": 45.9, "CS": 46.8, "VSS": 47.7}, {"TG": 31.6})
+    got, starts = row(pen, [edge(32.85), mos_item(pen, "nmos", tail, "INJ", "TG", "XS", 32.85), edge(32.85)], right, 32.85)
+    above = {"XS": 45.9, "INJ": 46.8, "VSS": 47.7, "CS": 48.6}
+    wire(pen, got, above, {"TG": 31.6})
+
+    # common-gate device left of the tail, flush with its top so that CS and INJ stay short
+    width = mos_width(pen, "nmos", common["w"], common["l"], common["ng"])
+    y = snap(32.85 + tail_finger - common["w"] / common["ng"])
+    got, _, _ = mos(pen, "nmos", common["w"], common["l"], common["ng"], starts[0] - 1.0 - width, y, "CS", "ENS", "INJ")
+    wire(pen, got, above, {"ENS": 22.7})
     edge = lambda y: (lambda x: dummy(pen, "nmos", pair["w"] / pair["ng"], pair["l"], x, y, "VSS")[0],
                       mos_width(pen, "nmos", pair["w"] / pair["ng"], pair["l"]))
-    a = lambda flip: mos_item(pen, "nmos", pair, "TP", "TN", "CS", 50.75, flip)
-    b = lambda flip: mos_item(pen, "nmos", dev["XM2A"], "TN", "TP", "CS", 50.75, flip)
-    got, _ = row(pen, [edge(50.75), a(False), b(False), b(True), a(True), edge(50.75)], right, 50.75)
-    wire(pen, got, {"CS": 53.55, "TP": 54.45, "TN": 55.35, "VSS": 56.25}, {"TN": 48.6, "TP": 49.5})
+    a = lambda flip: mos_item(pen, "nmos", pair, "TP", "TN", "CS", 51.65, flip)
+    b = lambda flip: mos_item(pen, "nmos", dev["XM2A"], "TN", "TP", "CS", 51.65, flip)
+    got, _ = row(pen, [edge(51.65), a(False), b(False), b(True), a(True), edge(51.65)], right, 51.65)
+    wire(pen, got, {"CS": 54.45, "TP": 55.35, "TN": 56.25, "VSS": 57.15}, {"TN": 49.5, "TP": 50.4})
 
     # pre-charge switches and R_var
     right = -17.0
@@ -375,13 +397,16 @@ def half(pen, dev):
     # series MIMs, fixed MIM and seed MIM
     y = 100.6
     x = right - 0.6
-    levels = {"TP": 94.85, "VSS": 95.75, "SEED": 96.65, "VP1": 91.25, "VP2": 92.15, "VP3": 93.05}
-    for name, bottom in (("XCP1", "VP1"), ("XCP2", "VP2"), ("XCP3", "VP3"), ("XCFP", "VSS"), ("XCSP", "SEED")):
+    seed = "SIDLE" if pen.f.side == "N" else "SEED"
+    levels = {"TP": 94.85, "VSS": 95.75, seed: 96.65, "VP1": 91.25, "VP2": 92.15, "VP3": 93.05}
+    for name, bottom in (("XCP1", "VP1"), ("XCP2", "VP2"), ("XCP3", "VP3"), ("XCFP", "VSS"), ("XCSP", seed)):
         w = dev[name]["w"]
         x -= w
         for net, x0, y0, x1, y1, stack in mim(pen, w, x, y, "TP", bottom):
             pen.strap(net, x0, y0, x1, y1, levels[net], stack)
         x -= 3.2
+    if seed == "SIDLE":
+        idle(pen, dev, x + 3.2)
 
     # varactor nodes: local risers between the groups and the spine
     for k, net in enumerate(("VP1", "VP2", "VP3")):
@@ -397,9 +422,6 @@ def half(pen, dev):
             span[1] = max(span[1], -SPINE_X0)
         elif net in TRUNKS:
             span[0] = -TRUNKS[net][0]
-        elif net == "SEED" and pen.f.side == "N":
-            pen.tracks[("VSS", y)] = [-TRUNKS["VSS"][0], span[1]]
-            del pen.tracks[(net, y)]
         elif net == "SEED":
             span[0] = -(EDGE_X - 9.0)
             pen.label(pen.f.net("SEED"), span[0], y)
@@ -427,18 +449,16 @@ def half(pen, dev):
 
 
 def middle(pen, dev):
-    """Core I's parts beside the cross-quad: Cc, Ck, R_b, the keeper, the tuning and bias string
+    """Core I's parts beside the cross-quad: Cc, R_b, the keeper, the tuning and bias string
     parts and its half of the enable driver."""
     track = pen.reach
 
-    # Cc from the other core's CS (BL) to this tail gate (TL), Ck beside it
-    bottom, top = mim(pen, dev["XCC"]["w"], -87.2, -24.0, "CC", "TG", turn="right up")
-    pen.strap("TG", *bottom[1:5], 31.6, bottom[5])
-    pen.strap("CC", *top[1:5], -46.8, top[5])
-    track("CC", -46.8, -41.0, -15.0)
-    bottom, top = mim(pen, dev["XCK"]["w"], -58.2, 33.0, "ENS", "TG", turn="right")
-    pen.strap("TG", *bottom[1:5], 31.6, bottom[5])
-    pen.strap("ENS", *top[1:5], 62.5, top[5])
+    # Cc from the other core's CS (BL) to this core's INJ (TL)
+    bottom, top = mim(pen, dev["XCC"]["w"], -87.2, -24.0, "CC", "INJ", turn="right up")
+    pen.strap("INJ", *bottom[1:5], 46.8, bottom[5])
+    pen.strap("CC", *top[1:5], -48.6, top[5])
+    track("INJ", 46.8, -41.0, -15.0)
+    track("CC", -48.6, -41.0, -15.0)
     track("TG", 31.6, -63.0, -15.0)
 
     # R_b and the keeper, NB_TAIL on its own riser
@@ -446,12 +466,12 @@ def middle(pen, dev):
     for pin in rppd(pen, size["w"], size["l"], -63.0, 25.0, "NB_TAIL", "TG"):
         pen.strap(pin[0], *pin[1:5], 23.5 if pin[0] == "NB_TAIL" else 31.6)
     keeper = dev["XMK"]
-    pins, _, _ = mos(pen, "nmos", keeper["w"], keeper["l"], keeper["ng"], -63.0, 51.5, "CS", "NB_TAIL", "VSS")
-    wire(pen, pins, {"CS": 53.55, "VSS": 56.25}, {"NB_TAIL": 50.4})
-    track("CS", 53.55, -63.0, -15.0)
-    track("VSS", 56.25, -63.0, -15.0)
-    pen.riser("NB_TAIL", -64.0, 23.5, 50.4)
-    pen.label(pen.f.net("NB_TAIL"), -64.15, 50.4, "Metal4")
+    pins, _, _ = mos(pen, "nmos", keeper["w"], keeper["l"], keeper["ng"], -63.0, 52.4, "CS", "NB_TAIL", "VSS")
+    wire(pen, pins, {"CS": 54.45, "VSS": 57.15}, {"NB_TAIL": 51.3})
+    track("CS", 54.45, -63.0, -15.0)
+    track("VSS", 57.15, -63.0, -15.0)
+    pen.riser("NB_TAIL", -64.0, 23.5, 51.3)
+    pen.label(pen.f.net("NB_TAIL"), -64.15, 51.3, "Metal4")
 
     # tuning capacitor and resistor, VT up to the varactor gates
     bottom, top = mim(pen, dev["XCT"]["w"], -151.0, -29.0, "VT", "VSS", turn="right")
