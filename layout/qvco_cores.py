@@ -35,7 +35,7 @@ SPINE = [None, "TP", None, "TN", None, "CS", None, "INJ", "TG", "XS", "VT", "B2"
 SPINE_X0 = 1.0                   # first spine riser from the centre line
 JOG_X0 = 15.0                    # first riser of core I's lower half after its jog
 CHANNEL_EDGE = 12.0
-JOG_EDGE = 20.4                  # VSS track at the outer edge of the jog zone
+JOG_EDGE = 21.3                  # VSS track at the outer edge of the jog zone
 EDGE_X = 160.0                   # shared trunks at the cell's left and right edges
 
 
@@ -442,7 +442,8 @@ def half(pen, dev):
     for (net, y), span in pen.tracks.items():
         if net == "ENS" and span[1] >= 0.0:
             pen.vias("Via3", -0.15, y - TRACK / 2, 0.15, y + TRACK / 2, 0.05, 0.055)
-    pen.box("Metal4", -0.15, 0, 0.15, Y_TOP - 0.5)
+    # ENS stays out of the channel: core Q's risers pass the centre line there and core I's do not
+    pen.box("Metal4", -0.15, JOG_EDGE - 0.35, 0.15, Y_TOP - 0.5)
     for net, (x, width) in TRUNKS.items():
         pen.riser(net, -x, 0.2, Y_TOP - 0.7, width, reaching=True)
     pen.draw_tracks()
@@ -536,6 +537,8 @@ def channel(pen):
     crossing = [n for n in CROSSING if n]
     rotate = {"TP": "TN", "TN": "TP"}
     order = sorted(crossing, key=lambda n: SPINE.index(rotate.get(n, n)))
+    # a VSS level between the tank levels and the rest, so that CS runs beside neither tank
+    order.insert(2, None)
     for core, sign in (("I", 1), ("Q", -1)):
         for net in crossing:
             k = CROSSING.index(net) + 1
@@ -556,10 +559,18 @@ def channel(pen):
     edge = JOG_X0 + PITCH * len(SPINE) + 1.0
     shields = [0.0, JOG_EDGE, -JOG_EDGE] + [s * PITCH * (k + 1) for k, n in enumerate(CROSSING) if n is None
                                              for s in (1, -1)]
+    shields.append(-(CHANNEL_EDGE + 0.6 + PITCH * order.index(None)))
     for y in shields:
         pen.reach("VSS", y, -edge, edge)
     for x in (-edge, edge):
         pen.riser("VSS", x, -JOG_EDGE, JOG_EDGE)
+
+    # screen the two cores' tank risers from each other where both run, above the crossing tracks
+    # (P risers) and below them (the far risers that carry N)
+    top = PITCH * (CROSSING.index("TP") + 1)
+    pen.riser("VSS", 0.0, top + PITCH, JOG_EDGE - 0.8)
+    pen.riser("VSS", 0.0, -top - PITCH, -JOG_EDGE + 0.8)
+
     for i, net in enumerate(SPINE):
         if net is None:
             for x in (-(SPINE_X0 + PITCH * i), SPINE_X0 + PITCH * i):
