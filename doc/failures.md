@@ -384,6 +384,30 @@ its wiring against the budgets.
   the first drawing (95 against 159 fF a tank node), so the core runs 210 MHz higher, and the
   lighter CS nodes and tail gates change the phase of the coupling. Open: the coupling network and
   the fixed tank MIM, whose size still assumes the first drawing's wiring.
+- **The drawing script stopped at XCK** once the netlist moved Cc to the common-gate stage and
+  dropped Ck (the script reads every size from the netlist). Fix: the tails' drains on INJ, the
+  common-gate halves left of each tail with their tops flush with it (INJ and a new CS track just
+  above the tail row, the pair row 0.9 um higher), Cc from the other core's CS to INJ, INJ in the
+  spine and the channel beside TG, and the idle seed outputs above each N-side seed MIM.
+- **CS coupled to P and N unequally, and ENS to IP_T and QP_T unequally** (C(CSI, IP_T) 15.84
+  against C(CSI, IN_T) 14.40 fF, C(ENS, IP_T) 2.92 against C(ENS, QP_T) 3.59 fF). In the channel the
+  CS level ran beside the P tank's level only, and core Q's near risers cross the centre line
+  (they start at core Q's crossing tracks below it) beside the ENS riser at the centre, while core
+  I's stop above their own tracks. Fix: a VSS level between the tank levels and the others, and
+  the ENS riser ends above the channel: ENS then couples 2.58 fF to each P tank node, and CS 0.55
+  and 0.60 fF more to one tank node than the other (I to P, Q to N).
+- **VSS columns through the whole channel made the tanks differ by 3 fF between the cores**
+  (C(QP_T, VSS) 56.6 against C(IP_T, VSS) 53.3 fF), because core Q's near risers are longer there
+  than core I's by twice the depth of their crossing track. Fix: no columns in the channel.
+- **Without ENS at the centre line the net tank-to-tank coupling rose to 0.29 fF** (budget 0.1):
+  the ENS riser had screened core I's tank risers from core Q's. Fix: VSS screens at the centre
+  line only where both cores' tank risers run (above the crossing tracks for P, beside the far
+  risers for N): 0.04 fF.
+- **CS, INJ and TG still exceed their 40 fF budget** (81, 69 and 42 fF). INJ carries the bottom
+  plate of Cc (about 20 fF to VSS) and a Metal4 strap of about 28 um up to the tail row, and CS
+  keeps the pair's source strips beside its drains and the channel. Open: Cc moved up beside the
+  common-gate devices, and the P and N imbalance of CS in the channel, which needs core I's and
+  core Q's near risers to be of equal length.
 
 ## Benches
 
