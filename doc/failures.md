@@ -408,6 +408,10 @@ its wiring against the budgets.
   keeps the pair's source strips beside its drains and the channel. Open: Cc moved up beside the
   common-gate devices, and the P and N imbalance of CS in the channel, which needs core I's and
   core Q's near risers to be of equal length.
+- **The common-gate drawing settles at -88.65 deg at VTUNE 0.6 V** (row -91 to -89; the schematic
+  gives -90.00 deg) at 3.375 GHz with a lock range of 17.9 MHz, and at -89.57 and -88.99 deg at
+  VTUNE 0.1 and 1.1 V (2.910 and 3.509 GHz), in the cores bench at tt. Open: the CS imbalance
+  above, which Cc carries to the other core as a fundamental.
 
 ## Benches
 
