@@ -6,7 +6,7 @@ core1: one core's frequency against its amplitude over VTUNE
 * core's common-source node is a bench DC.
 .include ../ip/qvco_cores.sp
 .include ../ip/tank_inductor.sp
-.param iref=50u vt=0.6 vbv=0.9 wire_c=350f
+.param iref=50u vt=0.6 vbv=0.9 wire_c=100f
 VDD vdd 0 {vdd}
 IRB vdd nb {iref}
 XDB nb nb 0 0 sg13_lv_nmos w=2u l=0.5u

@@ -9,7 +9,7 @@ cores: the two coupled cores with their tanks, settled phase, drift and lock ran
 .include ../ip/qvco_seed.sp
 .include ../ip/tank_inductor.sp
 .include bdrv.sp
-.param vt=0.6 vbv=0.9 dcq=0 wire_c=350f
+.param vt=0.6 vbv=0.9 dcq=0 wire_c=100f
 VDD vdd 0 {vdd}
 VBEN vben 0 {vdd}
 IRB vdd nb 50u

@@ -5,7 +5,7 @@ cs2f: one core's common-source second harmonic against its swing (R4)
 * at the peaks), over the last 8 cycles of 40 ns.
 .include ../ip/qvco_cores.sp
 .include ../ip/tank_inductor.sp
-.param iref=50u vt=0.6 wire_c=350f
+.param iref=50u vt=0.6 wire_c=100f
 VDD vdd 0 {vdd}
 IRI vdd nbi {iref}
 XDI nbi nbi 0 0 sg13_lv_nmos w=2u l=0.5u

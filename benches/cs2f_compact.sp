@@ -32,6 +32,7 @@ CB4 qn 0 {45f+wire_c}
 * compact core's wiring estimate, on each common-source node, tail gate and varactor node
 XWI_CS xc.csi 0 cparasitic c={wire_n}
 XWI_TG xc.xi_tg 0 cparasitic c={wire_n}
+XWI_INJ xc.xi.inj 0 cparasitic c={wire_n}
 XWI_VP1 xc.xi_vp1 0 cparasitic c={wire_n}
 XWI_VP2 xc.xi_vp2 0 cparasitic c={wire_n}
 XWI_VP3 xc.xi_vp3 0 cparasitic c={wire_n}
@@ -40,6 +41,7 @@ XWI_VN2 xc.xi_vn2 0 cparasitic c={wire_n}
 XWI_VN3 xc.xi_vn3 0 cparasitic c={wire_n}
 XWQ_CS xc.csq 0 cparasitic c={wire_n}
 XWQ_TG xc.xq_tg 0 cparasitic c={wire_n}
+XWQ_INJ xc.xq.inj 0 cparasitic c={wire_n}
 XWQ_VP1 xc.xq_vp1 0 cparasitic c={wire_n}
 XWQ_VP2 xc.xq_vp2 0 cparasitic c={wire_n}
 XWQ_VP3 xc.xq_vp3 0 cparasitic c={wire_n}

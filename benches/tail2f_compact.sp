@@ -1,6 +1,7 @@
 tail2f_compact: second harmonics along the coupling path, compact core's wiring
 * The cores bench's circuit and wiring estimate, run once without an offset. The record holds
-* both tank voltages, both common-source nodes, both tail gates and both tail currents, from
+* both tank voltages, both common-source nodes, both INJ nodes and the current that each core's
+* common-gate devices deliver into its common-source node, from
 * which the post (qvco.coupling_post) reads each core's second harmonics along the path.
 .include ../ip/qvco_cores.sp
 .include ../ip/qvco_seed.sp
@@ -32,6 +33,7 @@ CB4 qn 0 {45f+wire_c+dcq}
 * compact core's wiring estimate, on each common-source node, tail gate and varactor node
 XWI_CS xc.csi 0 cparasitic c={wire_n}
 XWI_TG xc.xi_tg 0 cparasitic c={wire_n}
+XWI_INJ xc.xi.inj 0 cparasitic c={wire_n}
 XWI_VP1 xc.xi_vp1 0 cparasitic c={wire_n}
 XWI_VP2 xc.xi_vp2 0 cparasitic c={wire_n}
 XWI_VP3 xc.xi_vp3 0 cparasitic c={wire_n}
@@ -40,6 +42,7 @@ XWI_VN2 xc.xi_vn2 0 cparasitic c={wire_n}
 XWI_VN3 xc.xi_vn3 0 cparasitic c={wire_n}
 XWQ_CS xc.csq 0 cparasitic c={wire_n}
 XWQ_TG xc.xq_tg 0 cparasitic c={wire_n}
+XWQ_INJ xc.xq.inj 0 cparasitic c={wire_n}
 XWQ_VP1 xc.xq_vp1 0 cparasitic c={wire_n}
 XWQ_VP2 xc.xq_vp2 0 cparasitic c={wire_n}
 XWQ_VP3 xc.xq_vp3 0 cparasitic c={wire_n}
@@ -47,22 +50,23 @@ XWQ_VN1 xc.xq_vn1 0 cparasitic c={wire_n}
 XWQ_VN2 xc.xq_vn2 0 cparasitic c={wire_n}
 XWQ_VN3 xc.xq_vn3 0 cparasitic c={wire_n}
 .option method=gear reltol=1e-4
-.save v(ip) v(in) v(qp) v(qn) v(xc.csi) v(xc.csq) v(xc.xi_tg) v(xc.xq_tg)
-+ @n.xc.xi.xmt.nsg13_lv_nmos[ids] @n.xc.xq.xmt.nsg13_lv_nmos[ids]
+.save v(ip) v(in) v(qp) v(qn) v(xc.csi) v(xc.csq) v(xc.xi.inj) v(xc.xq.inj)
++ @n.xc.xi.xmga.nsg13_lv_nmos[ids] @n.xc.xi.xmgb.nsg13_lv_nmos[ids]
++ @n.xc.xq.xmga.nsg13_lv_nmos[ids] @n.xc.xq.xmgb.nsg13_lv_nmos[ids]
 .tran 4p 60n
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-let i_tail_i = @n.xc.xi.xmt.nsg13_lv_nmos[ids]
-let i_tail_q = @n.xc.xq.xmt.nsg13_lv_nmos[ids]
+let i_tail_i = @n.xc.xi.xmga.nsg13_lv_nmos[ids] + @n.xc.xi.xmgb.nsg13_lv_nmos[ids]
+let i_tail_q = @n.xc.xq.xmga.nsg13_lv_nmos[ids] + @n.xc.xq.xmgb.nsg13_lv_nmos[ids]
 meas tran idc_i avg i_tail_i from=50n to=60n
 meas tran idc_q avg i_tail_q from=50n to=60n
 let tail_i_ma = idc_i*1e3
 let tail_q_ma = idc_q*1e3
 echo "tail_i_ma = $&tail_i_ma"
 echo "tail_q_ma = $&tail_q_ma"
-wrdata $inputdir/wave.txt v(ip) v(in) v(qp) v(qn) v(xc.csi) v(xc.csq) v(xc.xi_tg) v(xc.xq_tg) i_tail_i i_tail_q
+wrdata $inputdir/wave.txt v(ip) v(in) v(qp) v(qn) v(xc.csi) v(xc.csq) v(xc.xi.inj) v(xc.xq.inj) i_tail_i i_tail_q
 .endc
 .end

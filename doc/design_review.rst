@@ -259,7 +259,7 @@ every other device) found the bias block's two tail lines -2.5 to +1.2 mV apart,
 phase from -91.1 to -85.5 deg (doc/failures.md). The change: qvco_bias drives one line, NB_TAIL,
 with both cores' filters, drive diodes, copies and pull-downs on it, and the top level ties it to
 both cores' tail pins on the line side of each core's R_b. Its written plan was read before it
-was built by a reviewer given only the specification and the plan (U1 to U6).
+was built by a reviewer given only the specification and the plan (L1 to L6).
 
 .. list-table::
    :header-rows: 1
@@ -270,7 +270,7 @@ was built by a reviewer given only the specification and the plan (U1 to U6).
      - failing case
      - fix
      - covering test or run, and its state
-   * - U1
+   * - L1
      - medium
      - The plan named no runs. With only the tails' own mismatch left (about 0.5 mV between the
        tails) and 1.7 deg/mV, the phase sigma from the tails is about 0.8 deg, and more where the
@@ -282,31 +282,31 @@ was built by a reviewer given only the specification and the plan (U1 to U6).
        1.22 Vppd, -89.46 deg, lock 37.5 ns. The whole macro at tt (ten samples) before the drawn
        core's wiring was taken into the schematic: -94.2 to -85.6 deg, 2 outside the row, so the
        remaining spread is the cores' own (listed open). CI runs the four corners.
-   * - U2
+   * - L2
      - low
      - The plan called the line the AC ground of the coupling path at about 2 ohm at 2f. The MOS
        C_f is about 5 ohm as an ideal C and 22 to 28 ohm with the kit's RF model; the 2f return at
        the tail gate is the tail's own Cg and Cc, with R_b (300 ohm) between it and the line.
      - Wording only: no comment or document states the line as the coupling's AC ground.
      - Nothing to run; the coupling is unchanged (cores bench rows).
-   * - U3
+   * - L3
      - low
      - The plan gave two different time constants for the line (375 ns for R_f C_f and for
        R_f (C_f + Cc + Cg)).
      - The documents say only that the line relaxes far more slowly than the wake record.
      - Nothing to run.
-   * - U4
+   * - L4
      - low
      - The plan's 1.7 deg/mV and its spread (3.7 mV, 5.6 deg) disagree: 1.5 deg/mV.
      - doc/failures.md gives 1.5 to 1.7 deg/mV.
      - Nothing to run.
-   * - U5
+   * - L5
      - low
      - Renaming the port reaches every file that names NB_TAIL_I or NB_TAIL_Q.
      - Every file was searched: the top level, its wire loads, the bias and vbloop benches, the
        README and doc/failures.md. The drawn core keeps its two pins.
      - The bias, vbloop and wake benches in CI.
-   * - U6
+   * - L6
      - low
      - Tying the tail gates themselves (inside R_b) would sum the two 2f signals, which are 180
        deg apart in quadrature, and remove the coupling.

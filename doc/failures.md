@@ -110,7 +110,7 @@ bench that showed them. They are schematic simulations (ngspice 45, IHP SG13G2 m
   core still puts 11 of 150 samples outside at tt (sigma 2.1 to 2.8 deg, record in
   doc/design_review.rst), which stays listed as quadrature_yield.
 
-- **Lock range with the compact core's wiring budget (open).** The compact core is drawn to at
+- **Lock range with the compact core's wiring budget.** The compact core is drawn to at
   most 40 fF on each common-source node, tail gate and varactor node and about 100 fF on each
   tank node. These are estimated in the bench copies of benches/compact.toml (wire_n and wire_c,
   kit element cparasitic), never in the schematic. With 250 fF less on each tank node the fixed
@@ -173,6 +173,34 @@ bench that showed them. They are schematic simulations (ngspice 45, IHP SG13G2 m
   at slow_cold it still dips 54 mV as the tail switch closes and recovers within 25 ns. Not kept,
   because of the phase at VTUNE 0.5 V. The next step is to find what sets that phase error (the two cores' swings
   differ by 0.8% there, and df/dA is near its most negative).
+  (4) The cause of that phase error was the seed, not the common-gate path. Each core's P tank
+  node carries its 75 fF seed MIM to the seed block's output stage, whose PMOS is on while the
+  core runs (about 200 ohm), while the N node's seed MIM went straight to VSS. The P node then
+  carries a loss that the N node lacks, which puts a fundamental on CS, and the common-gate path
+  carries it into the other core. With the two cores exactly alike, only coupling at the
+  fundamental can move their phase off 90 deg. Fix: each core's N-side seed MIM goes to an idle
+  copy of the output stage (PMOS 11/0.26 um always on, NMOS 1/0.13 um always off), in
+  qvco_cores. At tt, VTUNE 0.5 V, the phase went from -89.71 to -90.01 deg without the
+  common-gate stage and from -91.43 to -90.00 deg with it (scratch-copy runs b0, b1, a0 and a1). The
+  idle stage costs about 6% of swing, which moved the cores nearer the second harmonic's peak:
+  the lock range rose to 24.6, 20.6, 29.6 MHz at tt and 12.5, 13.4, 19.6 MHz at slow_hot. A
+  reading of this change by hand (doc/design_review.rst, W1 to W11) then found that the gate
+  divider's 4 ns ramp delays the start, leaves the model short and brings the enable line's
+  noise into the tails. So the common-gate devices' gate went straight to ENS (VDD while the
+  cores run), without the divider and its 2 pF, which also raises INJ by about 50 mV. The cores
+  bench with the wiring estimate and 40 fF on INJ (scratch-copy run b2-12) gives:
+
+  | Corner | Lock range (MHz) | Phase (deg) | f (GHz) | Swing (Vppd) |
+  |---|---|---|---|---|
+  | tt | 25.9, 21.9, 30.9 | -90.00, -90.00, -90.00 | 2.894, 3.282, 3.500 | 1.20, 1.42, 1.55 |
+  | slow_cold | 26.8, 25.1, 34.0 | -90.01, -90.00, -90.00 | 2.867, 3.233, 3.390 | 1.20, 1.43, 1.54 |
+  | slow_hot | 15.4, 16.3, 23.7 | -90.00, -90.00, -90.01 | 2.826, 3.195, 3.393 | 0.94, 1.16, 1.29 |
+  | fast_hot | 20.6, 16.5, 23.3 | -90.00, -90.00, -90.00 | 2.920, 3.323, 3.619 | 1.15, 1.35, 1.51 |
+
+  Every point has at least 15 MHz, tt at least 21.9 MHz, and the cores lock within 10 ns of
+  CORE_EN. With INJ charged to 0.8 V before CORE_EN (the level that the common-gate device can
+  leave on it in power-down), slow_cold and fast_hot still lock within 9.3 ns at -90.0 deg (scratch-copy run
+  b3). Kept.
 
 ## Seed (ip/qvco_seed.sp)
 
