@@ -490,3 +490,110 @@ Eleven of the 150 samples at tt fall outside the row (7%), about as on the schem
 samples that CI draws all fall inside (-92.7 to -87.2 deg), so the row quadrature_mismatch passes
 in CI, while the spread over 150 samples (sigma 2.1 to 2.8 deg) is still about twice the
 architecture's 1.1 deg; the project's pending list keeps this as quadrature_yield.
+
+Quadrature spread by device class on the drawn core
+---------------------------------------------------
+
+The drawn core was split by device class on its own extracted netlist (``make layout``, then
+``signoff extract signoff/qvco_cores.toml qvco_cores``). Each run is the cores bench without its
+offset record, at tt, VTUNE 0.6 V and ``wire_c = 0``, over 20 fixed-seed samples, with
+``mm_ok=0`` added to every extracted instance outside the class named. The extraction gives each
+finger an instance of its own, so the classes hold 80 pair fingers, 48 tail, switch and keeper
+fingers, 72 varactor fingers, 30 MIMs and 22 rppd resistors. The enable driver, the pre-charge
+switches and the layout's dummies have no mismatch in any run, the all-on run included. A copy of
+the extracted netlist with no instance edited gave the same phase as signoff's own extraction on
+samples 1 and 2 (-91.655 and -89.186 deg in both).
+
+The frequency spread is taken from sin 2d = df / df_L, with d the settled phase's error from
+-90 deg and the nominal lock range of the extracted core at that VTUNE (9.92 MHz at 0.6 V, from
+the full cores bench with no mismatch). Sigmas are sample sigmas, and a sigma from 20 samples is
+uncertain by about 16%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - class on
+     - VTUNE (V)
+     - samples
+     - mean (deg)
+     - sigma (deg)
+     - outside -94..-86
+     - sigma_df (MHz)
+     - run
+   * - cross-coupled pair
+     - 0.6
+     - 20
+     - -89.97
+     - 0.66
+     - 0
+     - 0.23
+     - yield-pair-0.6
+   * - tail, switch and keeper
+     - 0.6
+     - 20
+     - -90.23
+     - 0.66
+     - 0
+     - 0.23
+     - yield-tail-0.6
+   * - varactors
+     - 0.6
+     - 20
+     - -89.96
+     - 0.36
+     - 0
+     - 0.12
+     - yield-varactor-0.6
+   * - MIM capacitors
+     - 0.6
+     - 20
+     - -90.38
+     - 1.00
+     - 0
+     - 0.35
+     - yield-mim-0.6
+   * - rppd resistors
+     - 0.6
+     - 20
+     - -90.02
+     - 0.56
+     - 0
+     - 0.19
+     - yield-rppd-0.6
+   * - all five
+     - 0.6
+     - 20
+     - -90.02
+     - 1.71
+     - 0
+     - 0.59
+     - yield-all-0.6
+
+The MIMs dominate. Their 1.00 deg is 1.5 times the pair's or the tail's 0.66 deg and carries
+about 43% of the summed variance, against 19% each for the pair and the tail, 14% for the
+resistors and 6% for the varactors. The five classes root-sum-square to 1.52 deg against
+1.71 deg with all of them on, which agrees within the sampling error, so the classes add as
+independent terms.
+
+The MIM term is the tank's own capacitance. The kit's MIM mismatch is 1% over the square root of
+the area in um2, and at a fixed density that makes the absolute spread of a node's MIM
+capacitance depend only on its value (about 0.33 fF for the 0.75 pF fixed cap). Drawing the same
+capacitance larger or in more pieces therefore gains nothing, and the MIM term falls only with a
+smaller MIM share of the tank or a larger tank capacitance for the same frequency. Four times the
+tail area and four times the pair area would take those two terms to about 0.33 deg each, and the
+total only from 1.52 to about 1.3 deg. No single class halves the spread. Halving it needs every
+term halved together, which is what twice the lock range (about 20 MHz at tt) does, since each
+term scales as sigma_df / (2 df_L).
+
+The repeat at VTUNE 0.2 V (the MIMs, the pair or the tail, and all five) was not run within the
+time set for this split and is still open. The folders are under build/ of the worktree and were
+made by the commands below, with CLASS one of pair, tail, varactor, mim, rppd and all. The
+scratch configuration and deck (build/yield/cores_class.toml, build/yield/cores1.sp) point the
+core at build/yield/net/CLASS.spice through its ``extracted`` key.
+
+.. code-block:: sh
+
+   signoff sim signoff/qvco_cores.toml cores --corner tt --samples 0 --at vt=0.6,0.2 \
+     -j 2 --out build/yield-nominal
+   signoff sim build/yield/cores_class.toml cores1 -D netlist=build/yield/net/CLASS.spice \
+     --corner tt --samples 20 --at vt=0.6 -j 3 --out build/yield-CLASS-0.6
