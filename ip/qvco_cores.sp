@@ -49,18 +49,18 @@ XCP3 TP VP3 cap_cmim w=27.4u l=27.4u
 XCN1 TN VN1 cap_cmim w=27.4u l=27.4u
 XCN2 TN VN2 cap_cmim w=27.4u l=27.4u
 XCN3 TN VN3 cap_cmim w=27.4u l=27.4u
-XVP1A VP1 VT VP1 VDD sg13_lv_pmos w=22.5u l=1u ng=3   ; L = 1 um for matching; with Cs, the range that about 100 fF of tank wiring leaves
-XVP1B VP1 VT VP1 VDD sg13_lv_pmos w=22.5u l=1u ng=3
-XVP2A VP2 VT VP2 VDD sg13_lv_pmos w=22.5u l=1u ng=3
-XVP2B VP2 VT VP2 VDD sg13_lv_pmos w=22.5u l=1u ng=3
-XVP3A VP3 VT VP3 VDD sg13_lv_pmos w=22.5u l=1u ng=3
-XVP3B VP3 VT VP3 VDD sg13_lv_pmos w=22.5u l=1u ng=3
-XVN1A VN1 VT VN1 VDD sg13_lv_pmos w=22.5u l=1u ng=3
-XVN1B VN1 VT VN1 VDD sg13_lv_pmos w=22.5u l=1u ng=3
-XVN2A VN2 VT VN2 VDD sg13_lv_pmos w=22.5u l=1u ng=3
-XVN2B VN2 VT VN2 VDD sg13_lv_pmos w=22.5u l=1u ng=3
-XVN3A VN3 VT VN3 VDD sg13_lv_pmos w=22.5u l=1u ng=3
-XVN3B VN3 VT VN3 VDD sg13_lv_pmos w=22.5u l=1u ng=3
+XVP1A VP1 VT VP1 VDD sg13_lv_pmos w=22.5u l=1u ng=5   ; L = 1 um for matching; with Cs, the range that about 100 fF of tank wiring leaves
+XVP1B VP1 VT VP1 VDD sg13_lv_pmos w=22.5u l=1u ng=5
+XVP2A VP2 VT VP2 VDD sg13_lv_pmos w=22.5u l=1u ng=5
+XVP2B VP2 VT VP2 VDD sg13_lv_pmos w=22.5u l=1u ng=5
+XVP3A VP3 VT VP3 VDD sg13_lv_pmos w=22.5u l=1u ng=5
+XVP3B VP3 VT VP3 VDD sg13_lv_pmos w=22.5u l=1u ng=5
+XVN1A VN1 VT VN1 VDD sg13_lv_pmos w=22.5u l=1u ng=5
+XVN1B VN1 VT VN1 VDD sg13_lv_pmos w=22.5u l=1u ng=5
+XVN2A VN2 VT VN2 VDD sg13_lv_pmos w=22.5u l=1u ng=5
+XVN2B VN2 VT VN2 VDD sg13_lv_pmos w=22.5u l=1u ng=5
+XVN3A VN3 VT VN3 VDD sg13_lv_pmos w=22.5u l=1u ng=5
+XVN3B VN3 VT VN3 VDD sg13_lv_pmos w=22.5u l=1u ng=5
 XRP1 VB_VAR VP1 VSS rppd w=0.5u l=11u   ; R_var about 6 kohm: a small loss on the tank
 XRP2 B2 VP2 VSS rppd w=0.5u l=11u
 XRP3 B3 VP3 VSS rppd w=0.5u l=11u

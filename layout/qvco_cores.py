@@ -380,7 +380,7 @@ def half(pen, dev):
                     "VDD": 81.4, "VSS": 82.3},
          {"ENS": 62.5, "ENN": 61.6, "VB_VAR": 60.7, "B2": 59.8, "B3": 58.9})
 
-    # varactors as A B C C B A between dummies, in one n-well
+    # varactors as A B C, a well tap, C B A between dummies, in one n-well
     y = 84.45
     v = dev["XVP1A"]
     finger = v["w"] / v["ng"]
@@ -388,6 +388,7 @@ def half(pen, dev):
                       mos_width(pen, "pmos", finger, v["l"]))
     items = [tap_item(pen, "ntap1", finger, y), side(y)]
     items += [mos_item(pen, "pmos", v, f"VP{k}", "VT", f"VP{k}", y, flip=True) for k in (1, 2, 3)]
+    items += [tap_item(pen, "ntap1", finger, y)]
     items += [mos_item(pen, "pmos", v, f"VP{k}", "VT", f"VP{k}", y) for k in (3, 2, 1)]
     items += [side(y), tap_item(pen, "ntap1", finger, y)]
     got, starts = row(pen, items, right, y)
