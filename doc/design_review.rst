@@ -491,10 +491,184 @@ samples that CI draws all fall inside (-92.7 to -87.2 deg), so the row quadratur
 in CI, while the spread over 150 samples (sigma 2.1 to 2.8 deg) is still about twice the
 architecture's 1.1 deg; the project's pending list keeps this as quadrature_yield.
 
+Third review: the drawn core, its coupling and its yield
+--------------------------------------------------------
+
+The third reading of the macro (its first drawn core and the extracted macro) found U1 to U7, and
+the review of its revision V1 to V5. This section covers U1 to U3, U7 and V1 to V4; U4 to U6 and
+V5 (the frequency at READY, the seed drawn, CI's CPU time) are not built yet and stay in
+signoff/pending. Figures marked "schematic" are cores bench runs of benches/compact.toml, which
+puts the compact core's wiring budget on the schematic as kit ``cparasitic`` elements (40 fF on
+each CS node, tail gate, INJ and varactor node, 100 fF on each tank node); the others are runs
+on the extracted core of the present drawing (commit e51f409) through signoff/qvco_cores.toml
+or signoff/qvco.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run, and its state
+   * - U1
+     - major
+     - The channel-routed core (440 x 379 um, 3.49 pF of wiring) put 164 fF on each CS node,
+       102 fF on each tail gate, 159 fF on each tank node and 114 to 127 fF on each varactor node,
+       and cut the lock range to 6.3 to 13.8 MHz.
+     - layout/qvco_cores.py redrawn as explicit placements (620 lines, no router): a cross-quad of
+       pairs, tails and common-gate halves at the centre, one channel where the cores' tracks
+       cross, 320.1 x 268.4 um.
+     - ``make layout-report``: tank nodes 96.9 to 97.1 fF (budget 120) and varactor nodes 31.5
+       to 38.3 fF (budget 40) are met; CS 81.0 fF, INJ 69.0 fF and TG 42.4 fF miss the 40 fF
+       budget. Listed as cores_wiring. The lock range and tuning rows are in CI.
+   * - U2
+     - major
+     - Layout alone cannot reach the 10 MHz floor: the schematic with no CS or tail-gate wiring had
+       9.4 MHz at fast_hot, VTUNE 0.5 V.
+     - What sets it was measured first: one core's CS second harmonic peaks near 1.4 Vppd, and
+       the tail passed only 105 uA of 2f current at 104 deg from the swing peaks. A common-gate
+       device between CS and the tail's drain (INJ) now takes Cc's current at its source, its gate
+       on ENS; Ck is gone. The seed's P and N loads were balanced (idle output stages), which the
+       common-gate path needs (below).
+     - Schematic at the 12 points: 7.7 to 17.2 MHz before, 15.4 to 34.0 MHz after, phase -90.00
+       to -90.01 deg, 379 uA of 2f current at -3.5 deg (doc/failures.md). cores_lock_range on
+       the extracted core in CI.
+   * - U3
+     - major
+     - ``make quad`` put 11 of 150 samples at tt outside 4 deg (sigma 2.1 to 2.8 deg).
+     - Sigma from the lock range (about twice the first drawn core's at every point) and the
+       breakdown by device class (next section) on the first drawn core.
+     - quadrature_mismatch (CI, ten samples). ``make quad`` on the present drawing is not run
+       yet; quadrature_yield stays listed.
+   * - U7
+     - minor
+     - f(1.1 V) was 3.260 GHz at slow_hot, 0.7% over tuning_high.
+     - The tank wiring recovered went to the varactors and their series MIMs (25% larger) and the
+       fixed MIM was re-centred (22.8 um).
+     - Two goals of signoff/qvco.toml: tuning_low at most 2.957 GHz and tuning_high at least
+       3.334 GHz at every corner (CI).
+   * - V1
+     - major
+     - A 2 fF allowance between twin nets is 5.9 deg at 10 MHz; an I Q Q I row wires the cores
+       unalike.
+     - Core Q is the mirror image of core I, channel included; the pairs, tails and common-gate
+       devices form a cross-quad. Twins within 0.2 fF on each tank node, 1 fF on CS, INJ, TG.
+     - Report: IP_T against QP_T 0.13 fF, IN_T against QN_T 0.24 fF (0.04 over), CS 0.04, INJ
+       0.05, TG 0.09 fF. Two faults that the twin totals did not show were found by rebuilding
+       core Q from core I's elements in a copy of the extracted netlist (doc/failures.md): the
+       varactors' junction areas (fixed) and the CS node's P and N coupling in the channel (0.55
+       and 0.60 fF, open, no measurable phase). core_quadrature -90.06, -90.14, -90.22 deg at
+       VTUNE 0.1, 0.6, 1.1 V (tt); cores_quadrature in CI.
+   * - V2
+     - major
+     - Frequency-setting elements a core apart see a gradient that mismatch runs do not model;
+       a tank-to-tank capacitance of 1 fF is 2 to 4 deg.
+     - Each core's P-side varactor groups, series and fixed MIMs in one half-cell and its N side in
+       the half-cell on the diagonal, core Q mirrored, so that a linear gradient moves both cores
+       alike.
+     - Report: net tank-to-tank coupling 0.04 fF (budget 0.1).
+   * - V3
+     - major
+     - A 13 MHz floor does not reach the yield target; sigma 1.1 to 1.5 deg needs 16 to 25 MHz at
+       tt.
+     - Targets of 20 MHz at tt and 13 MHz at every corner on the extracted core.
+     - core_quadrature at tt: 23.9, 18.0 and 26.7 MHz at VTUNE 0.1, 0.6 and 1.1 V; the 12 points
+       of cores_lock_range in CI.
+   * - V4
+     - major
+     - The listed levers do not all raise the coupling, and a first check gave little.
+     - As U2: the lock range was traced to the tail's 2f current, and the common-gate stage put
+       it in phase with the peaks. Three attempts with their figures are in doc/failures.md.
+     - As U2.
+
+Review of the common-gate change
+--------------------------------
+
+The change to the coupling path (the common-gate stage, then with its gate on a divider from ENS,
+and the idle seed outputs) was written up as a plan and read by a reviewer given only the
+specification and that plan, by hand calculation. Its findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run, and its state
+   * - W1
+     - major
+     - The tail is near triode at 1.08 V: CS about 0.5 V, INJ 0.24 to 0.28 V, the tail's VDS about
+       0.22 V against a saturation voltage near 0.3 V, so its current follows the supply.
+     - The gate went from 0.95 of ENS to ENS itself, which lifts INJ by about 50 mV. A wider tail
+       (lower saturation voltage at the same current) needs a new mirror ratio in qvco_bias and is
+       not built.
+     - Swing and lock range rows at slow_cold and slow_hot (CI). The tail's headroom and supply
+       sensitivity are not measured; listed as tail_headroom.
+   * - W2
+     - major
+     - 12.5 MHz at slow_hot, VTUNE 0.1 V, under the 13 MHz target; the crossing ff, 1.08 V, 85 C
+       was not run.
+     - The gate on ENS: 15.4 MHz there on the schematic.
+     - cores_lock_range (CI); ``make crossings`` not rerun.
+   * - W3
+     - major
+     - INJ floats in power-down, so the enable kick through Cc depends on history.
+     - Not changed. With INJ charged to 0.8 V before CORE_EN, slow_cold and fast_hot still lock
+       within 9.3 ns at -90.0 deg (schematic).
+     - wake_late_enable and the wake rows (CI) start from the power-down operating point; two
+       wakes back to back are not run.
+   * - W4
+     - major
+     - Mismatch inside a core puts a fundamental on CS, which the stronger path carries; no
+       mismatch run followed the change.
+     - None beyond the lock range.
+     - quadrature_mismatch (CI, ten samples); ``make quad`` not run yet (quadrature_yield).
+   * - W5
+     - major
+     - The gate divider's 4 ns ramp delays the start beyond what the model holds.
+     - The gate on ENS: no ramp; the cores lock within 10 ns of CORE_EN (schematic).
+     - model_agreement and model_wake_time (CI).
+   * - W6
+     - minor
+     - The seed can land before the cores have gain while VG ramps.
+     - As W5.
+     - seed_phase and wake_phase (CI).
+   * - W7
+     - minor
+     - The enable line's ripple and the divider's noise reach the tails.
+     - As W5 for the divider; ENS is a static line while the cores run.
+     - phase_noise (the model, CI); no spur run.
+   * - W8
+     - minor
+     - Common-gate mismatch adds to the cores' frequency difference while the tail is in triode.
+     - As W1.
+     - quadrature_mismatch (CI).
+   * - W9
+     - minor
+     - The idle stage balances the seed load by adding loss (about 6% of swing).
+     - Not changed: a wider driver leaks more in power-down.
+     - swing rows (CI).
+   * - W10
+     - minor
+     - The drawing can undo the balance and load CS; INJ was missing from the estimate.
+     - The idle stages are drawn beside the N-side seed MIMs; Cc's bottom plate is on INJ; INJ
+       carries 40 fF in the bench estimate.
+     - core_quadrature and cores_quadrature (CI).
+   * - W11
+     - minor
+     - The plan's tank values (1.5 nH halves, 1.6 pF a side) do not give 3.5 GHz.
+     - Wording: the tank's capacitance falls with VTUNE; at 3.5 GHz it is about 1.4 pF a side.
+     - Nothing to run.
+
 Quadrature spread by device class on the drawn core
 ---------------------------------------------------
 
-The drawn core was split by device class on its own extracted netlist (``make layout``, then
+The first drawn core (the channel-routed drawing of commit f4a2f9e, 440 x 379 um) was split by
+device class on its own extracted netlist (``make layout``, then
 ``signoff extract signoff/qvco_cores.toml qvco_cores``). Each run is the cores bench without its
 offset record, at tt, VTUNE 0.6 V and ``wire_c = 0``, over 20 fixed-seed samples, with
 ``mm_ok=0`` added to every extracted instance outside the class named. The extraction gives each
@@ -586,7 +760,7 @@ term halved together, which is what twice the lock range (about 20 MHz at tt) do
 term scales as sigma_df / (2 df_L).
 
 The repeat at VTUNE 0.2 V (the MIMs, the pair or the tail, and all five) was not run within the
-time set for this split and is still open. The folders are under build/ of the worktree and were
+time set for this split and is still open. The folders are under build/ of a working copy and were
 made by the commands below, with CLASS one of pair, tail, varactor, mim, rppd and all. The
 scratch configuration and deck (build/yield/cores_class.toml, build/yield/cores1.sp) point the
 core at build/yield/net/CLASS.spice through its ``extracted`` key.

@@ -3,7 +3,7 @@
 stopstart_qvco is a power-gated quadrature LO macro on IHP SG13G2 (sg13_lv MOS, 1.2 V) for a
 concurrent dual-band 802.11n receiver: at 3.143 GHz it puts the 2.44 and 5.25 GHz bands on IFs of
 0.703 and 2.107 GHz. Two NMOS LC cores are coupled through their common-source second harmonics,
-each into the other's tail gate, which holds them 90 degrees apart. The macro wakes from
+each into a common-gate device in the other's tail path, which holds them 90 degrees apart. The macro wakes from
 power-down to locked quadrature, I leading Q, in tens of nanoseconds: it seeds both cores itself,
 and the order of the two seed edges sets Q lagging I.
 
@@ -29,7 +29,7 @@ at the same corner. The datasheet is `doc/datasheet.md`.
 | block | file | job |
 |---|---|---|
 | qvco_bias | ip/qvco_bias.sp | 50 uA reference into unit diodes; one filtered tail bias line for both cores, held stiff by FAST-gated wide diodes until about 10 ns after the CORE_EN edge; buffer and detector biases; VB_VAR (0.91 to 0.94 V) from a compensated flipped voltage follower with a drive phase for the wake-up charge; all outputs to VSS in power-down |
-| qvco_cores | ip/qvco_cores.sp | one core subcircuit instantiated twice: cross-coupled pair (five devices a side), 2 mA tail at L = 1 um behind a CORE_EN switch, a 0.2 mA keeper on the common-source node, Cc 3 pF to the other core's tail gate, PMOS varactors in three bias groups a side (wells on VDD, taps 0.25 V apart from a 1 kohm rppd string), their nodes tied to the taps until CORE_EN, per-core tuning filter, seed caps on all four tank nodes |
+| qvco_cores | ip/qvco_cores.sp | one core subcircuit instantiated twice: cross-coupled pair (four devices a side), 2 mA tail at L = 1 um behind a CORE_EN switch, a common-gate device between the pair's common-source node and the tail whose source (INJ) takes the other core's second harmonic through Cc 3 pF, a 0.2 mA keeper on the common-source node, PMOS varactors in three bias groups a side (wells on VDD, taps 0.25 V apart from a 1 kohm rppd string), their nodes tied to the taps until CORE_EN, per-core tuning filter, seed caps on all four tank nodes (the N ones on idle copies of the seed driver) |
 | tank_inductor | ip/tank_inductor.sp | 1.5 nH with 2.96 ohm (Q 10 at 3.143 GHz): the only ideal L and R |
 | qvco_seed | ip/qvco_seed.sp | seed edges from CORE_EN; SEED_Q an RC delay of kit passives after SEED_I |
 | qvco_buf | ip/qvco_buf.sp | NMOS source follower per phase, 1.2 mA sink, PMOS header for power-down |

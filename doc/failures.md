@@ -436,10 +436,25 @@ its wiring against the budgets.
   keeps the pair's source strips beside its drains and the channel. Open: Cc moved up beside the
   common-gate devices, and the P and N imbalance of CS in the channel, which needs core I's and
   core Q's near risers to be of equal length.
-- **The common-gate drawing settles at -88.65 deg at VTUNE 0.6 V** (row -91 to -89; the schematic
-  gives -90.00 deg) at 3.375 GHz with a lock range of 17.9 MHz, and at -89.57 and -88.99 deg at
-  VTUNE 0.1 and 1.1 V (2.910 and 3.509 GHz), in the cores bench at tt. Open: the CS imbalance
-  above, which Cc carries to the other core as a fundamental.
+- **The common-gate drawing settled at -88.65 deg at VTUNE 0.6 V** (row -91 to -89; the
+  schematic gives -90.00 deg) at 3.375 GHz with a lock range of 17.9 MHz, and at -89.57 and
+  -88.99 deg at VTUNE 0.1 and 1.1 V, in the cores bench at tt. A copy of the extracted netlist with
+  core Q rebuilt from core I's elements gave -89.87 deg, so the cores differed. Copies that
+  rebuilt only one kind of element found it: core Q's capacitances alone (-88.32 deg) and its pair
+  or other devices (-88.65 deg) changed nothing, and its varactors alone gave -90.20 deg. Balancing
+  the CS node's P and N coupling in the copy (0.55 and 0.60 fF) also changed nothing. Cause:
+  Magic gives a multi-finger device whose source and drain are one net (the varactors) one
+  finger with the net's whole source area and the others as = 0, and the kit's sg13_lv
+  subcircuits take as = 0 as "not given" and put their own default areas on both terminals of
+  such a finger. Which finger keeps its own drain area followed the scan order, so it differed
+  between the mirrored cores: core I's varactor nets kept 1.1 pm2 more drain area than core Q's.
+  Fix: the varactors in five fingers (22.5 um, ng = 5), for which the extraction shares out the
+  areas alike in both cores, with an n-well tap between the two groups of each row (LU.a, the
+  wider row). The core then settles at -90.06, -90.14 and -90.22 deg at VTUNE 0.1, 0.6 and
+  1.1 V (tt, lock range 23.9, 18.0 and 26.7 MHz).
+- **The CS node still couples 0.55 and 0.60 fF more to one tank node than to the other** (core I
+  to P, core Q to N) in the channel, where core Q's near risers are longer than core I's. It moves
+  the phase by less than 0.03 deg in the copy above. Open, with the CS, INJ and TG totals.
 
 ## Benches
 
