@@ -60,7 +60,7 @@ bench that showed them. They are schematic simulations (ngspice 45, IHP SG13G2 m
   each tank (about 1.7 kohm differential in parallel with the inductor's loss). Fix: R_var of
   23 kohm, shorted by a small switch until CORE_EN so that the varactor nodes still settle with the
   string before the cores start; the swing went to 1.1 to 1.55 Vppd.
-- **Lock range under 10 MHz at fast_hot and at VTUNE 0.1 V at slow_hot (open).** The cores bench measured
+- **Lock range under 10 MHz at fast_hot and at VTUNE 0.1 V at slow_hot.** The cores bench measured
   10.1, 6.2 and 7.6 MHz at tt, slow_hot and fast_hot at VTUNE 0.1 V (13 to 14 MHz at 0.6 and
   1.1 V at tt). The lock range follows the swing, which is lowest at the bottom of the tuning range
   where the inverted varactors add loss. Attempts, each a cores bench run at the worst point:
@@ -78,7 +78,8 @@ bench that showed them. They are schematic simulations (ngspice 45, IHP SG13G2 m
   each common-source node; 8.6 MHz with 102 fF on each tail gate; 6.8 MHz with both, and 6.0 MHz
   with 35 fF more from each tank node to its common-source node (the extracted core: 6.3 MHz). The
   wiring on those two nets shunts the second-harmonic coupling, so the next attempt is a drawing
-  with the tails and Cc beside the pair, which shortens both nets. Listed in signoff/pending.
+  with the tails and Cc beside the pair, which shortens both nets. The compact drawing and the
+  common-gate stage below met the row at all 12 points (12.9 to 30.4 MHz).
 
 - **The cores stopped, or ran starved, when ENABLE came late.** With Cc at 3 pF, the tail gate's
   rise at BIAS_EN pumped the other core's common-source node to 1.4 V; with ENABLE 15 ns after the
