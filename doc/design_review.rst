@@ -522,7 +522,8 @@ or signoff/qvco.toml.
        cross, 320.1 x 268.4 um.
      - ``make layout-report``: tank nodes 96.9 to 97.1 fF (budget 120) and varactor nodes 31.5
        to 38.3 fF (budget 40) are met; CS 81.0 fF, INJ 69.0 fF and TG 42.4 fF miss the 40 fF
-       budget. Listed as cores_wiring. The lock range and tuning rows are in CI.
+       budget. Listed as cores_wiring. CI of 70daaf6: cores_lock_range 12.9 to 30.4 MHz at the
+       12 points (was 6.3 to 13.8), tuning rows met.
    * - U2
      - major
      - Layout alone cannot reach the 10 MHz floor: the schematic with no CS or tail-gate wiring had
@@ -534,13 +535,14 @@ or signoff/qvco.toml.
        common-gate path needs (below).
      - Schematic at the 12 points: 7.7 to 17.2 MHz before, 15.4 to 34.0 MHz after, phase -90.00
        to -90.01 deg, 379 uA of 2f current at -3.5 deg (doc/failures.md). cores_lock_range on
-       the extracted core in CI.
+       the extracted core (CI of 70daaf6): 12.9 to 30.4 MHz, met at all 12 points.
    * - U3
      - major
      - ``make quad`` put 11 of 150 samples at tt outside 4 deg (sigma 2.1 to 2.8 deg).
      - Sigma from the lock range (about twice the first drawn core's at every point) and the
        breakdown by device class (next section) on the first drawn core.
-     - quadrature_mismatch (CI, ten samples). ``make quad`` on the present drawing is not run
+     - quadrature_mismatch (CI of 70daaf6, ten samples): -92.3 to -89.1 deg, sigma about
+       1.0 deg (1.8 deg on the first drawn core). ``make quad`` on the present drawing is not run
        yet; quadrature_yield stays listed.
    * - U7
      - minor
@@ -548,7 +550,8 @@ or signoff/qvco.toml.
      - The tank wiring recovered went to the varactors and their series MIMs (25% larger) and the
        fixed MIM was re-centred (22.8 um).
      - Two goals of signoff/qvco.toml: tuning_low at most 2.957 GHz and tuning_high at least
-       3.334 GHz at every corner (CI).
+       3.334 GHz at every corner. CI of 70daaf6: f_min 2.858 to 2.931 GHz, f_max 3.414 to
+       3.630 GHz, both goals met.
    * - V1
      - major
      - A 2 fF allowance between twin nets is 5.9 deg at 10 MHz; an I Q Q I row wires the cores
@@ -560,7 +563,8 @@ or signoff/qvco.toml.
        core Q from core I's elements in a copy of the extracted netlist (doc/failures.md): the
        varactors' junction areas (fixed) and the CS node's P and N coupling in the channel (0.55
        and 0.60 fF, open, no measurable phase). core_quadrature -90.06, -90.14, -90.22 deg at
-       VTUNE 0.1, 0.6, 1.1 V (tt); cores_quadrature in CI.
+       VTUNE 0.1, 0.6, 1.1 V (tt); cores_quadrature -90.04 to -90.32 deg at the 12 points (CI
+       of 70daaf6).
    * - V2
      - major
      - Frequency-setting elements a core apart see a gradient that mismatch runs do not model;
@@ -575,7 +579,8 @@ or signoff/qvco.toml.
        tt.
      - Targets of 20 MHz at tt and 13 MHz at every corner on the extracted core.
      - core_quadrature at tt: 23.9, 18.0 and 26.7 MHz at VTUNE 0.1, 0.6 and 1.1 V; the 12 points
-       of cores_lock_range in CI.
+       of cores_lock_range in CI of 70daaf6: 12.9 to 30.4 MHz. The targets are missed at VTUNE
+       0.5 V (18.0 MHz at tt, 12.9 MHz at fast_hot), listed as lock_range_target.
    * - V4
      - major
      - The listed levers do not all raise the coupling, and a first check gave little.
@@ -613,7 +618,8 @@ specification and that plan, by hand calculation. Its findings and what was done
      - 12.5 MHz at slow_hot, VTUNE 0.1 V, under the 13 MHz target; the crossing ff, 1.08 V, 85 C
        was not run.
      - The gate on ENS: 15.4 MHz there on the schematic.
-     - cores_lock_range (CI); ``make crossings`` not rerun.
+     - cores_lock_range (CI of 70daaf6): 14.7 MHz at slow_hot, VTUNE 0.1 V; ``make crossings``
+       not rerun.
    * - W3
      - major
      - INJ floats in power-down, so the enable kick through Cc depends on history.
@@ -631,12 +637,13 @@ specification and that plan, by hand calculation. Its findings and what was done
      - major
      - The gate divider's 4 ns ramp delays the start beyond what the model holds.
      - The gate on ENS: no ramp; the cores lock within 10 ns of CORE_EN (schematic).
-     - model_agreement and model_wake_time (CI).
+     - model_agreement 4.13% and model_wake_time 20.4 ns (CI of 70daaf6); the model's growth
+       is 3.8 ns against the transistors' 4.3 ns (model_growth).
    * - W6
      - minor
      - The seed can land before the cores have gain while VG ramps.
      - As W5.
-     - seed_phase and wake_phase (CI).
+     - seed_phase -68.2 to -130.6 deg and wake_phase -90.0 to -90.2 deg (CI of 70daaf6).
    * - W7
      - minor
      - The enable line's ripple and the divider's noise reach the tails.
@@ -651,7 +658,7 @@ specification and that plan, by hand calculation. Its findings and what was done
      - minor
      - The idle stage balances the seed load by adding loss (about 6% of swing).
      - Not changed: a wider driver leaks more in power-down.
-     - swing rows (CI).
+     - swing rows: 0.90 Vppd at slow_hot, the lowest (CI of 70daaf6).
    * - W10
      - minor
      - The drawing can undo the balance and load CS; INJ was missing from the estimate.

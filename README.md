@@ -57,42 +57,42 @@ at the same corner. The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-Figures from `signoff run signoff/qvco.toml` in the CI run of commit 16fff05 (`.ci/run` on a
+Figures from `signoff run signoff/qvco.toml` in the CI run of commit 70daaf6 (`.ci/run` on a
 clean clone with an empty HOME): every locked row and project row at the four corners, and the
 ten fixed-seed mismatch samples at tt. They are **extracted**: the drawn core's extracted netlist
 (Magic, capacitance only) with the tank inductors re-attached and the other blocks' schematics,
 with estimated loads on the wires between blocks. The sequencer (rtl/qvco_seq.sv) runs inside the
 wake bench through d_cosim and times BIAS_EN, FAST and CORE_EN; the wake bench runs at VTUNE 0.6 V
 with ENABLE 2 ns after a clock edge unless a row says otherwise. Figures marked **model** come from
-the model bench (qvco/model.py). The datasheet (doc/datasheet.md) holds the same run with a
-schematic column beside it.
+the model bench (qvco/model.py). The datasheet (doc/datasheet.md) still holds the run of 16fff05,
+on the first drawn core, and is regenerated with the next landing.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
 | wake_time: t_ready_ns | <= 150 | 73.1 | 98.1 | 98.1 | 73.1 |
-| wake_phase: q_phase_ready_deg | -95 .. -85 | -89.7 | -89.6 | -89.5 | -87.4 |
-| function_typical / function_corners: t_locked_ns | <= 150 | 26.8 | 43.3 | 48.2 | 57.1 |
-| wake_late_enable: t_locked_ns, ENABLE 15 ns after the edge | <= 150 | 21.7 | 39.6 | 43.2 | 49.2 |
-| wake_vtune_ends: t_locked_ns at VTUNE 0.1 / 1.1 V | <= 150 | 27.6 / 27.1 | 40.6 / 42.4 | 38.6 / 45.5 | 48.9 / 48.6 |
-| quadrature: q_phase_deg (settled) | -94 .. -86 | -89.7 | -89.6 | -89.4 | -89.3 |
-| quadrature_vtune_ends: q_phase_deg at VTUNE 0.1 / 1.1 V | -94 .. -86 | -89.7 / -89.6 | -89.7 / -89.7 | -89.4 / -89.5 | -89.7 / -89.4 |
-| swing_i / swing_q: Vppd at the switch gates | >= 0.6 | 1.33 / 1.33 | 1.31 / 1.31 | 1.10 / 1.11 | 1.27 / 1.27 |
-| active_current: idd_ma | <= 16 (tt) | 9.99 | | | |
-| tuning_low: f_min_ghz (VTUNE 0.1 V) | <= 3.0487 | 2.943 | 2.909 | 2.883 | 2.981 |
-| tuning_high: f_max_ghz (VTUNE 1.1 V) | >= 3.2373 | 3.355 | 3.266 | 3.260 | 3.446 |
-| pd_current: idd_ua | <= 2 | 0.029 | 0.0007 | 0.056 | 1.144 |
-| model_agreement: wake_err_pct (**model**) | <= 20 (tt) | 4.15 | | | |
+| wake_phase: q_phase_ready_deg | -95 .. -85 | -90.2 | -90.1 | -90.2 | -90.0 |
+| function_typical / function_corners: t_locked_ns | <= 150 | 26.2 | 34.9 | 39.2 | 37.6 |
+| wake_late_enable: t_locked_ns, ENABLE 15 ns after the edge | <= 150 | 13.4 | 21.5 | 26.6 | 21.8 |
+| wake_vtune_ends: t_locked_ns at VTUNE 0.1 / 1.1 V | <= 150 | 27.9 / 25.8 | 32.8 / 32.3 | 35.4 / 35.0 | 33.2 / 30.3 |
+| quadrature: q_phase_deg (settled) | -94 .. -86 | -90.1 | -90.1 | -90.2 | -90.2 |
+| quadrature_vtune_ends: q_phase_deg at VTUNE 0.1 / 1.1 V | -94 .. -86 | -90.1 / -90.2 | -90.1 / -90.2 | -90.1 / -90.3 | -90.1 / -90.4 |
+| swing_i / swing_q: Vppd at the switch gates | >= 0.6 | 1.19 / 1.19 | 1.16 / 1.16 | 0.90 / 0.90 | 1.16 / 1.16 |
+| active_current: idd_ma | <= 16 (tt) | 9.79 | | | |
+| tuning_low: f_min_ghz (VTUNE 0.1 V); goal <= 2.957 | <= 3.0487 | 2.909 | 2.891 | 2.858 | 2.931 |
+| tuning_high: f_max_ghz (VTUNE 1.1 V); goal >= 3.334 | >= 3.2373 | 3.520 | 3.415 | 3.414 | 3.630 |
+| pd_current: idd_ua | <= 2 | 0.029 | 0.0008 | 0.056 | 1.118 |
+| model_agreement: wake_err_pct (**model**) | <= 20 (tt) | 4.13 | | | |
 | logic_bench / logic_reset: failures, unknown outputs | 0 / 0 | 0 / 0 | | | |
 | logic_setup_slack / logic_hold_slack: ns, slow and fast corners, 5% derate | >= 0 | 0.224 / 0.099 | | | |
 | logic_routed: violations | 0 | 0 | | | |
-| phase_noise (stretch): dBc/Hz at 1 MHz (**model**, Leeson) | <= -110 | -117 | | | |
+| phase_noise (stretch): dBc/Hz at 1 MHz (**model**, Leeson) | <= -110 | -114.4 | | | |
 | wake_time_80 (stretch): t_ready_ns | <= 80 | 73.1 | **98.1** | **98.1** | 73.1 |
 | device_stress: vstress_v (VTUNE 0.6 and 0.1 V) | <= 1.5 | 1.20 | 1.08 | 1.08 | 1.32 |
-| seed_phase: seed_phase_deg | -135 .. -45 | -95.0 | -127.7 | -119.2 | -69.1 |
-| freq_at_lock: freq_err_lock_pct | <= 0.5 | **1.05** | 0.05 | 0.23 | 0.07 |
-| cores_quadrature: cores q_phase_deg, VTUNE 0.1 / 0.5 / 1.1 V | -91 .. -89 | -89.7 / -89.9 / -89.8 | -89.8 / -90.0 / -89.8 | -89.5 / -89.7 / -89.6 | -89.7 / -89.7 / -89.8 |
-| cores_drift: deg, VTUNE 0.1 / 0.5 / 1.1 V | -1 .. 1 | 0.00 / 0.03 / 0.01 | 0.02 / 0.02 / 0.01 | 0.05 / 0.08 / 0.04 | -0.15 / -0.22 / -0.11 |
-| cores_lock_range: MHz, VTUNE 0.1 / 0.5 / 1.1 V | >= 10 | 10.5 / **9.8** / 10.6 | 13.7 / 13.5 / 13.8 | **8.6 / 9.0** / 10.2 | **7.4 / 6.3 / 7.3** |
+| seed_phase: seed_phase_deg | -135 .. -45 | -95.5 | -130.6 | -119.8 | -68.2 |
+| freq_at_lock: freq_err_lock_pct | <= 0.5 | **1.25** | 0.46 | 0.32 | **1.33** |
+| cores_quadrature: cores q_phase_deg, VTUNE 0.1 / 0.5 / 1.1 V | -91 .. -89 | -90.1 / -90.1 / -90.2 | -90.0 / -90.1 / -90.2 | -90.1 / -90.2 / -90.3 | -90.1 / -90.2 / -90.3 |
+| cores_drift: deg, VTUNE 0.1 / 0.5 / 1.1 V | -1 .. 1 | 0.00 / 0.00 / 0.00 | 0.00 / 0.01 / 0.00 | 0.01 / 0.03 / 0.00 | -0.01 / -0.03 / 0.00 |
+| cores_lock_range: MHz, VTUNE 0.1 / 0.5 / 1.1 V | >= 10 | 23.9 / 18.0 / 26.7 | 24.9 / 21.9 / 30.4 | 14.7 / 14.3 / 21.0 | 18.6 / 12.9 / 19.5 |
 | det_threshold: trip_static_vppd | 0.28 .. 0.57 | 0.441 | 0.435 | 0.440 | 0.451 |
 | vbvar_loop / vbvar_loop_drive: phase margin, deg | >= 45 | 64.9 / 57.7 | 71.9 / 51.6 | 86.4 / 59.2 | 88.9 / 87.9 |
 | model_wake_time: wake_model_ns, CORE_EN to TRIP (**model**) | <= 77 (tt) | 20.4 | | | |
@@ -100,23 +100,22 @@ schematic column beside it.
 READY rises at the third clock edge (73.1 ns after ENABLE) at tt and fast_hot, and at the fourth
 (98.1 ns) at slow_cold and slow_hot, where TRIP comes just after the second edge. The det bench
 holds the detector, and the vbloop bench the bias block with a bench model of the cores'
-varactor-bias network, so their figures are schematic.
+varactor-bias network, so their figures are schematic. The tuning goals (3% to spare at both ends)
+hold at every corner.
 
-Mismatch, ten fixed-seed samples at tt: q_phase_deg from -92.7 to -87.2 deg (quadrature_mismatch,
--94 to -86), q_phase_ready_deg from -92.8 to -87.2 deg (wake_phase_mismatch, -95 to -85) and
-t_ready_ns 73.07 to 73.08 ns (wake_time_mismatch), none outside. On the extracted core `make quad`
-gives 11 of 150 samples outside the quadrature row at tt (VTUNE 0.2, 0.4 and 0.6 V, sigma 2.1 to
-2.8 deg; samples 15 and 19 do not lock within the record) and none of ten at slow_hot (run on
-commit 9562872, before the sequencer; record in doc/design_review.rst), listed as
-quadrature_yield in `signoff/pending`.
+Mismatch, ten fixed-seed samples at tt: q_phase_deg from -92.3 to -89.1 deg (quadrature_mismatch,
+-94 to -86; sigma about 1.0 deg against 1.8 deg on the first drawn core), q_phase_ready_deg from
+-92.3 to -89.1 deg (wake_phase_mismatch, -95 to -85) and t_ready_ns 73.07 ns (wake_time_mismatch),
+none outside. `make quad` has not been run on the present core; on the first drawn core it put
+11 of 150 samples outside the quadrature row at tt, listed as quadrature_yield in
+`signoff/pending` with the split by device class (doc/design_review.rst).
 
 The model puts the CORE_EN-to-TRIP time at 20.4 ns at tt against the transistors' 21.3 ns
-(wake_err_pct 4.15). The detector's blanking sets it: growth from the seed to the threshold and
-the detector's delay take 4.0 ns of it. On a second transistor run whose blanking has ended before
-CORE_EN the growth alone takes 5.3 ns against the model's 4.0 ns (growth_err_pct 24.4, printed,
-no row), because the tail gate sags at CORE_EN and the first 0.7 ns show no growth. The model's
-quadrature sigma (1.2 deg) takes each core's small-signal resonance only and leaves out the tail
-current's spread through the varactors, so it is lower than the mismatch runs show.
+(wake_err_pct 4.13). The detector's blanking sets it: growth from the seed to the threshold and
+the detector's delay take 3.8 ns of it. On a second transistor run whose blanking has ended before
+CORE_EN the growth alone takes 4.3 ns against the model's 3.8 ns (growth_err_pct 11.3, printed,
+no row). The model's quadrature sigma (1.2 deg at an 18.4 MHz lock range) takes each core's
+small-signal resonance only and leaves out the tail current's spread through the varactors.
 
 Four planted faults are each caught by the check named: tests/faults/buf_header_detector_gate.patch
 by pd_current, tests/faults/det_blanking_cap_width.patch (the detector's blanking cap ten times too
@@ -124,22 +123,23 @@ large, which moves the model's wake time) by model_wake_time, tests/faults/logic
 (READY from the raw TRIP) by logic_bench, and tests/faults/layout_substrate_tie_net.patch by the
 drawn core's LVS.
 
-The drawn core (`signoff run signoff/qvco_cores.toml`) is DRC clean and LVS matched, 440 x 379 um
-with 3.49 pF of wiring and 251 MOS fingers; on its own bench at tt, VTUNE 0.6 V, it settles inside
-its row (-91 to -89 deg), the row still listed with a 'tool:' reason in `signoff/pending`. Its
-wiring lowers the cores' lock range by about a third against the schematic: the common-source
-nodes and tail gates carry 164 and 102 fF that shunt the coupling (doc/failures.md). Every unmet
-row and every part not built is in `signoff/pending` with its reason.
+The drawn core (`signoff run signoff/qvco_cores.toml`) is DRC clean and LVS matched, 320.1 x
+268.4 um: a cross-quad of pairs, tails and common-gate devices at the centre, each core's P-side
+varactor groups and MIMs in one half-cell and its N side on the diagonal, core Q the mirror image
+of core I. `make layout-report` prints its wiring against the budgets: 97 fF on each tank node
+(budget 120) and 32 to 38 fF on each varactor node (budget 40) are met, while the common-source
+nodes (81 fF), INJ (69 fF) and the tail gates (42 fF) miss their 40 fF, listed as cores_wiring.
+On its own bench at tt, VTUNE 0.6 V, it settles at -90.14 deg with an 18.0 MHz lock range; that row
+stays listed while its bench holds the undrawn seed. Every unmet row and every part not built is
+in `signoff/pending` with its reason.
 
-CI (`.ci/run`) took 2623 s of wall time on 8 cores for commit 16fff05, with other simulations
-sharing the machine during its first 20 minutes, and 244.7 CPU-minutes of its runs: wake 170,
-cores 57, tune 21, model 17 (with its fault), the planted faults 10, det 8 and the rest under 4
-minutes each (`.ci/run` prints the breakdown). For commit 5990b84 (documents and the datasheet
-generator changed) a second clean-clone run on a quiet machine took 2401 s and 245.2 CPU-minutes
-and gave the same values.csv. Both are over the 30 minutes aimed at and over the 200
-CPU-minutes that a 2-core machine can finish inside CI's two hours, listed as cpu_budget. A wake or cores run on the
-extracted core takes 4 to 7 minutes of one ngspice thread, the tune bench's two runs about 6
-minutes.
+CI (`.ci/run`) took 2456 s of wall time on 8 cores for commit 70daaf6 and 244.3 CPU-minutes of its
+runs: wake 148 (26 runs), cores 56, tune 20, model 16 (with its fault), the planted faults 10, det 7
+and the rest under 3 minutes each (`.ci/run` prints the breakdown). An earlier clean-clone run of
+3d3b66c gave the same values.csv and failed only the drawn core's own row, whose pending entry it
+lacked. Both are over the 30 minutes aimed at and over the 200 CPU-minutes that a 2-core machine
+can finish inside CI's two hours, listed as cpu_budget. A wake or cores run on the extracted core
+takes 4 to 7 minutes of one ngspice thread, the tune bench's two runs about 5 minutes.
 
 ![drawn core](doc/qvco_cores_layout.png)
 
@@ -158,7 +158,7 @@ on the extracted core at four corners, for the datasheet, about 32 CPU-minutes),
 `make tune`, `make pd`, `make vtune` (the coupled cores at VTUNE 0.1 to 1.1 V at four corners),
 `make dfda` (one core's frequency against its swing), `make crossings` (each block's bench at the
 crossings of the specification's ranges), `make directed` (one core's common-source second
-harmonic), `make layout` (build/layout/qvco_cores.gds), `make test` (pytest only).
+harmonic), `make layout` (build/layout/qvco_cores.gds), `make layout-report` (the drawn core's wiring, twins and couplings against their budgets), `make test` (pytest only).
 
 ## Sign-off
 
