@@ -27,7 +27,7 @@ XMK CS NB_TAIL VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4   ; 0.2 mA holds CS near 0.
 XRB NB_TAIL TG VSS rppd w=2u l=2u   ; about 300 ohm: follows NB_TAIL in under 1 ns
 
 * common-gate stage: the other core's second harmonic enters through Cc at the low-impedance INJ
-XMGA CS ENS INJ VSS sg13_lv_nmos w=20u l=0.13u ng=4   ; 40 um in two halves like the tail; 120 um lost quadrature. Gate on ENS: on with the tail switch, no bias ramp
+XMGA CS ENS INJ VSS sg13_lv_nmos w=20u l=0.13u ng=4   ; 40 um in two halves like the tail (120 um lost quadrature); gate on ENS, so it starts with the tail switch
 XMGB CS ENS INJ VSS sg13_lv_nmos w=20u l=0.13u ng=4
 XCC CC INJ cap_cmim w=45u l=45u   ; Cc about 3 pF, bottom plate on INJ
 
@@ -49,7 +49,7 @@ XCP3 TP VP3 cap_cmim w=27.4u l=27.4u
 XCN1 TN VN1 cap_cmim w=27.4u l=27.4u
 XCN2 TN VN2 cap_cmim w=27.4u l=27.4u
 XCN3 TN VN3 cap_cmim w=27.4u l=27.4u
-XVP1A VP1 VT VP1 VDD sg13_lv_pmos w=22.5u l=1u ng=5   ; L = 1 um for matching; with Cs, the range that about 100 fF of tank wiring leaves
+XVP1A VP1 VT VP1 VDD sg13_lv_pmos w=22.5u l=1u ng=5   ; L = 1 um for matching; with Cs, the range that about 100 fF of tank wiring leaves; five fingers, so that the extraction shares out the junction areas alike in both cores
 XVP1B VP1 VT VP1 VDD sg13_lv_pmos w=22.5u l=1u ng=5
 XVP2A VP2 VT VP2 VDD sg13_lv_pmos w=22.5u l=1u ng=5
 XVP2B VP2 VT VP2 VDD sg13_lv_pmos w=22.5u l=1u ng=5
@@ -77,7 +77,7 @@ XSN2 B2 ENS VN2 VDD sg13_lv_pmos w=6u l=0.13u ng=2
 XSN3 B3 ENN VN3 VSS sg13_lv_nmos w=3u l=0.13u
 
 * fixed tank capacitance
-XCFP TP VSS cap_cmim w=22.8u l=22.8u   ; with about 100 fF of wiring a node: 2.90 to 3.49 GHz at tt, centred over the corners
+XCFP TP VSS cap_cmim w=22.8u l=22.8u   ; with about 100 fF of wiring a node: 2.91 to 3.52 GHz at tt on the extracted core, centred over the corners
 XCFN TN VSS cap_cmim w=22.8u l=22.8u
 
 * seed elements, one on each tank node

@@ -104,7 +104,7 @@ varactor-bias network, so their figures are schematic. The tuning goals (3% to s
 hold at every corner.
 
 Mismatch, ten fixed-seed samples at tt: q_phase_deg from -92.3 to -89.1 deg (quadrature_mismatch,
--94 to -86; sigma about 1.0 deg against 1.8 deg on the first drawn core), q_phase_ready_deg from
+-94 to -86; mean -90.9 deg, sigma 1.0 deg against 1.8 deg on the first drawn core), q_phase_ready_deg from
 -92.3 to -89.1 deg (wake_phase_mismatch, -95 to -85) and t_ready_ns 73.07 ns (wake_time_mismatch),
 none outside. `make quad` has not been run on the present core; on the first drawn core it put
 11 of 150 samples outside the quadrature row at tt, listed as quadrature_yield in
@@ -129,7 +129,8 @@ varactor groups and MIMs in one half-cell and its N side on the diagonal, core Q
 of core I. `make layout-report` prints its wiring against the budgets: 97 fF on each tank node
 (budget 120) and 32 to 38 fF on each varactor node (budget 40) are met, while the common-source
 nodes (81 fF), INJ (69 fF) and the tail gates (42 fF) miss their 40 fF, listed as cores_wiring.
-On its own bench at tt, VTUNE 0.6 V, it settles at -90.14 deg with an 18.0 MHz lock range; that row
+On its own bench at tt, VTUNE 0.6 V, it settles at -90.14 deg (same CI run) and has an 18.0 MHz
+lock range (cores bench run of e51f409); that row
 stays listed while its bench holds the undrawn seed. Every unmet row and every part not built is
 in `signoff/pending` with its reason.
 
@@ -137,7 +138,8 @@ CI (`.ci/run`) took 2456 s of wall time on 8 cores for commit 70daaf6 and 244.3 
 runs: wake 148 (26 runs), cores 56, tune 20, model 16 (with its fault), the planted faults 10, det 7
 and the rest under 3 minutes each (`.ci/run` prints the breakdown). An earlier clean-clone run of
 3d3b66c gave the same values.csv and failed only the drawn core's own row, whose pending entry it
-lacked. Both are over the 30 minutes aimed at and over the 200 CPU-minutes that a 2-core machine
+lacked, and a later clean-clone run of c68dfcb (documents only changed) took 2421 s and 245.7
+CPU-minutes with the same values.csv. All are over the 30 minutes aimed at and over the 200 CPU-minutes that a 2-core machine
 can finish inside CI's two hours, listed as cpu_budget. A wake or cores run on the extracted core
 takes 4 to 7 minutes of one ngspice thread, the tune bench's two runs about 5 minutes.
 

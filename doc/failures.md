@@ -79,7 +79,7 @@ bench that showed them. They are schematic simulations (ngspice 45, IHP SG13G2 m
   with 35 fF more from each tank node to its common-source node (the extracted core: 6.3 MHz). The
   wiring on those two nets shunts the second-harmonic coupling, so the next attempt is a drawing
   with the tails and Cc beside the pair, which shortens both nets. The compact drawing and the
-  common-gate stage below met the row at all 12 points (12.9 to 30.4 MHz).
+  common-gate stage below met the row at all 12 points (12.9 to 30.4 MHz, CI of 70daaf6).
 
 - **The cores stopped, or ran starved, when ENABLE came late.** With Cc at 3 pF, the tail gate's
   rise at BIAS_EN pumped the other core's common-source node to 1.4 V; with ENABLE 15 ns after the
