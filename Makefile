@@ -19,12 +19,15 @@ VVP := build/qvco_seq.vvp
 wake: $(GDS) $(VVP)
 	$(SIGNOFF) sim signoff/qvco.toml wake --corner $(CORNER) --samples 0 --out build/wake-$(CORNER)
 
-# mismatch: 50 samples at tt at VTUNE 0.2, 0.4 and 0.6 V, and ten at slow_hot
-# both runs go ahead when the first misses a row; the target fails if either did
+# mismatch: 50 samples at tt at VTUNE 0.2, 0.4 and 0.6 V, ten at slow_hot, and 20 each at fast_hot
+# and at ff, 1.32 V, -40 C (fast_hot's process, supply and passives, cold), where the coupling is
+# weakest. Every run goes ahead when an earlier one misses a row; the target fails if any did.
 quad: $(GDS) $(VVP)
 	@status=0; \
 	$(SIGNOFF) sim signoff/qvco.toml wake --corner tt --samples 50 --at vtune_v=0.2,0.4,0.6 --out build/quad-tt || status=1; \
 	$(SIGNOFF) sim signoff/qvco.toml wake --corner slow_hot --samples 10 --out build/quad-slow_hot || status=1; \
+	$(SIGNOFF) sim signoff/qvco.toml wake --corner fast_hot --samples 20 --out build/quad-fast_hot || status=1; \
+	$(SIGNOFF) sim signoff/qvco.toml wake --corner fast_hot --at temp=-40 --samples 20 --out build/quad-fast_cold || status=1; \
 	exit $$status
 
 tune: $(GDS)

@@ -1,6 +1,7 @@
 cores: the two coupled cores with their tanks, settled phase, drift and lock range at one VTUNE
 * Both tails are biased from one bench reference (a unit diode at 50 uA, then an RC into one tail
-* line, as in the bias block). CORE_EN rises at 5 ns through a bench CMOS driver; the seed block
+* line, as in the bias block, whose diode of 1.18 units sets about 15% less tail current).
+* CORE_EN rises at 5 ns through a bench CMOS driver; the seed block
 * fires the seeds from it. Each tank node carries 45 fF (buffer input and wire) and wire_c, the
 * estimate of the drawn core's own wiring; set wire_c = 0 on the extracted core. The deck runs
 * twice: as drawn, and with dcq more on each of core Q's tank nodes, a known core offset from

@@ -65,7 +65,8 @@ XPUG GPF DP VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4       ; FAST line to VDD on 
 
 * ---- tail reference VFT: unit diode over a 1/36 replica of the tail's switch (w=60u/36) ----
 XMPT VFT VP SS VDD sg13_lv_pmos w=4u l=0.3u              ; 1 unit copy: 50 uA
-XMT VFT VFT MTS VSS sg13_lv_nmos w=2u l=0.5u              ; unit diode (the 36 tail units and the keeper)
+XMT VFT VFT MTS VSS sg13_lv_nmos w=2.35u l=0.5u           ; 1.18 units: the tails run 15% below 36 units, which keeps the fast corners
+*                                                           ; below the swing where the cores' second harmonic falls off
 XRT MTS EN VSS VSS sg13_lv_nmos w=1.67u l=0.13u           ; 1/36 of the tail switch, gate at VDD like CORE_EN
 XPDT VFT ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; power-down pull-down
 
@@ -79,8 +80,8 @@ XCFI VSS NB_TAIL VSS VSS sg13_lv_nmos w=250u l=2u ng=50   ; C_f ~6 pF MOS a core
 XCFQ VSS NB_TAIL VSS VSS sg13_lv_nmos w=250u l=2u ng=50
 XMPFI NB_TAIL GPF SF VDD sg13_lv_pmos w=97.6u l=0.3u ng=24 ; FAST copy, 24 units +1.7% (trims the diode's drop to VFT's): 1.2 mA
 XMPFQ NB_TAIL GPF SF VDD sg13_lv_pmos w=97.6u l=0.3u ng=24
-XMWI NB_TAIL NB_TAIL SWI VSS sg13_lv_nmos w=48u l=0.5u ng=24 ; wide diode, 24 units a core: ~1 ns recovery from the CORE_EN kick
-XMWQ NB_TAIL NB_TAIL SWQ VSS sg13_lv_nmos w=48u l=0.5u ng=24
+XMWI NB_TAIL NB_TAIL SWI VSS sg13_lv_nmos w=56.4u l=0.5u ng=24 ; wide diode at XMT's density, 24 fingers a core: ~1 ns recovery from the CORE_EN kick
+XMWQ NB_TAIL NB_TAIL SWQ VSS sg13_lv_nmos w=56.4u l=0.5u ng=24
 XRWI SWI DA VSS VSS sg13_lv_nmos w=40u l=0.13u ng=24      ; its source switch: 24 fingers like XRT's (24/36 of the tail switch)
 XRWQ SWQ DA VSS VSS sg13_lv_nmos w=40u l=0.13u ng=24
 XPDTI NB_TAIL ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; power-down pull-downs

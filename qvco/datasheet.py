@@ -364,7 +364,7 @@ def summarise(row: Row, run: Run | None, config: Config) -> Summary:
         if "pending" in item and missed:
             status += ", open"
 
-    wanted = ["tt"] if row.samples else (row.corners or list(config.corners))
+    wanted = row.corners or (["tt"] if row.samples else list(config.corners))
     measured = sorted({p.corner for p in points}, key=list(config.corners).index)
     if set(measured) < set(wanted):
         status += f", at {', '.join(measured)} only"
@@ -383,7 +383,7 @@ def summarise(row: Row, run: Run | None, config: Config) -> Summary:
 def conditions(row: Row, config: Config) -> str:
     words = []
     if row.samples:
-        words.append(f"{row.samples} mismatch samples at tt")
+        words.append(f"{row.samples} mismatch samples at {', '.join(row.corners or ['tt'])}")
     elif row.corners:
         words.append(", ".join(row.corners))
     else:
@@ -585,7 +585,7 @@ def tuning_plot(curves: list[Curve], run: Run, out: Path) -> None:
 
 
 def mismatch_plot(run: Run, rows: list[Row], out: Path) -> list[str]:
-    """Each sampled phase row's samples at tt; returns the rows plotted."""
+    """Each sampled phase row's samples at its corner; returns the rows plotted."""
     plt = plot_setup()
     sampled = [r for r in rows if r.samples and r.bench == "wake" and r.figure.endswith("_deg")
                and any(p.sample is not None for p in run.values.get(r.name, []))]
@@ -596,7 +596,8 @@ def mismatch_plot(run: Run, rows: list[Row], out: Path) -> list[str]:
         points = sorted((p for p in run.values[row.name] if p.sample is not None),
                         key=lambda p: p.sample)
         marks, = ax.plot([p.sample + 0.15 * k for p in points], [p.value for p in points], "o",
-                         markersize=4, label=f"{row.figure.partition('.')[2]} ({row.name})")
+                         markersize=4, label=f"{row.figure.partition('.')[2]} ({row.name}, "
+                         f"{', '.join(row.corners or ['tt'])})")
         for fence in (row.minimum, row.maximum):
             if fence is not None:
                 ax.axhline(fence, color=marks.get_color(), linestyle=":", linewidth=0.8)
@@ -880,7 +881,8 @@ def write_datasheet(args, config: Config, extracted: Run, schematic: Run | None,
     lines += ["### Quadrature over the mismatch run", ""]
     if quad_rows:
         lines += [f"![quadrature over mismatch]({quad_png.name})", "",
-                  f"Phase of Q against I for each fixed-seed mismatch sample at tt (rows "
+                  f"Phase of Q against I for each fixed-seed mismatch sample at the corner that "
+                  f"the legend names (rows "
                   f"{', '.join(quad_rows)}; extracted; {run_words(extracted, *quad_rows)}). The dotted lines "
                   "are the rows' limits.", ""]
     else:
