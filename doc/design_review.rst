@@ -491,6 +491,52 @@ samples that CI draws all fall inside (-92.7 to -87.2 deg), so the row quadratur
 in CI, while the spread over 150 samples (sigma 2.1 to 2.8 deg) is still about twice the
 architecture's 1.1 deg; the project's pending list keeps this as quadrature_yield.
 
+The run of ``make quad``'s commands on the circuits of commit 7ed57b9 (the compact core, the tails
+15% lower; folders build/quad-fast_hot, quad-fast_cold, quad-slow_hot and quad-tt20 of a working
+copy), the same fixed seeds and settings: the target's runs at fast_hot, at ff, 1.32 V,
+-40 C and at slow_hot, and at tt 20 samples at VTUNE 0.6 V only (``signoff sim signoff/qvco.toml
+wake --corner tt --samples 20``); the target's 50 samples at each of VTUNE 0.2, 0.4 and 0.6 V were
+not run on these circuits. At both fast corners sample 19 misses the rows: it settles at
+-83.2 deg at fast_hot and -83.0 deg at ff, 1.32 V, -40 C (-82.9 deg at READY in both), steady
+from about 50 ns, while the other 19 samples there lie within -93.5 to -87.3 deg. At tt the same
+sample settles at -86.6 deg, inside the row; the slow_hot run does not draw it. Its cause is not
+found. READY rises at 73.07 ns (98.07 ns at slow_hot) in every sample. The fast corners' runs
+and the tt run exited non-zero, the tt run for freq_at_lock alone (listed in signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, VTUNE (V)
+     - samples
+     - range
+     - mean
+     - sigma
+     - outside the row
+   * - fast_hot, 0.6
+     - 20
+     - -93.1 to -83.2
+     - -90.4
+     - 2.3
+     - 1
+   * - ff, 1.32 V, -40 C, 0.6
+     - 20
+     - -93.5 to -83.0
+     - -90.6
+     - 2.5
+     - 1
+   * - slow_hot, 0.6
+     - 10
+     - -93.5 to -88.7
+     - -91.0
+     - 1.4
+     - 0
+   * - tt, 0.6
+     - 20
+     - -92.3 to -86.6
+     - -90.4
+     - 1.3
+     - 0
+
 Third review: the drawn core, its coupling and its yield
 --------------------------------------------------------
 
@@ -587,6 +633,13 @@ or signoff/qvco.toml.
      - As U2: the lock range was traced to the tail's 2f current, and the common-gate stage put
        it in phase with the peaks. Three attempts with their figures are in doc/failures.md.
      - As U2.
+   * - F1
+     - major
+     - Fast-corner mismatch samples settled up to 5.3 deg off quadrature (macro lock range 8.9 MHz
+       at fast_hot).
+     - Tails 15% lower (bias reference diode of 1.18 units).
+     - quadrature_mismatch_fast_hot (CI, met); ``make quad``: sample 19 misses at both fast
+       corners.
 
 Review of the common-gate change
 --------------------------------

@@ -29,7 +29,7 @@ at the same corner. The datasheet is `doc/datasheet.md`.
 | block | file | job |
 |---|---|---|
 | qvco_bias | ip/qvco_bias.sp | 50 uA reference into unit diodes; one filtered tail bias line for both cores, held stiff by FAST-gated wide diodes until about 10 ns after the CORE_EN edge; buffer and detector biases; VB_VAR (0.91 to 0.94 V) from a compensated flipped voltage follower with a drive phase for the wake-up charge; all outputs to VSS in power-down |
-| qvco_cores | ip/qvco_cores.sp | one core subcircuit instantiated twice: cross-coupled pair (four devices a side), 2 mA tail at L = 1 um behind a CORE_EN switch, a common-gate device between the pair's common-source node and the tail whose source (INJ) takes the other core's second harmonic through Cc 3 pF, a 0.2 mA keeper on the common-source node, PMOS varactors in three bias groups a side (wells on VDD, taps 0.25 V apart from a 1 kohm rppd string), their nodes tied to the taps until CORE_EN, per-core tuning filter, seed caps on all four tank nodes (the N ones on idle copies of the seed driver) |
+| qvco_cores | ip/qvco_cores.sp | one core subcircuit instantiated twice: cross-coupled pair (four devices a side), about 1.65 mA tail at L = 1 um behind a CORE_EN switch, a common-gate device between the pair's common-source node and the tail whose source (INJ) takes the other core's second harmonic through Cc 3 pF, a 0.17 mA keeper on the common-source node, PMOS varactors in three bias groups a side (wells on VDD, taps 0.25 V apart from a 1 kohm rppd string), their nodes tied to the taps until CORE_EN, per-core tuning filter, seed caps on all four tank nodes (the N ones on idle copies of the seed driver) |
 | tank_inductor | ip/tank_inductor.sp | 1.5 nH with 2.96 ohm (Q 10 at 3.143 GHz): the only ideal L and R |
 | qvco_seed | ip/qvco_seed.sp | seed edges from CORE_EN; SEED_Q an RC delay of kit passives after SEED_I |
 | qvco_buf | ip/qvco_buf.sp | NMOS source follower per phase, 1.2 mA sink, PMOS header for power-down |
@@ -57,39 +57,38 @@ at the same corner. The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-Figures from `signoff run signoff/qvco.toml` in the CI run of commit 70daaf6 (`.ci/run` on a
-clean clone with an empty HOME): every locked row and project row at the four corners, and the
-ten fixed-seed mismatch samples at tt. They are **extracted**: the drawn core's extracted netlist
-(Magic, capacitance only) with the tank inductors re-attached and the other blocks' schematics,
+Figures from `signoff run signoff/qvco.toml` on the circuits of commit 7ed57b9 (a run in the
+working copy on 8 cores): every locked row and project row at the four corners, the ten
+fixed-seed mismatch samples at tt, and ten at fast_hot. They are **extracted**: the drawn core's
+extracted netlist (Magic, capacitance only) with the tank inductors re-attached and the other blocks' schematics,
 with estimated loads on the wires between blocks. The sequencer (rtl/qvco_seq.sv) runs inside the
 wake bench through d_cosim and times BIAS_EN, FAST and CORE_EN; the wake bench runs at VTUNE 0.6 V
 with ENABLE 2 ns after a clock edge unless a row says otherwise. Figures marked **model** come from
-the model bench (qvco/model.py). The datasheet (doc/datasheet.md) still holds the run of 16fff05,
-on the first drawn core, and is regenerated with the next landing.
+the model bench (qvco/model.py). The datasheet (doc/datasheet.md) is generated from the same run.
 
 | row | limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
 | wake_time: t_ready_ns | <= 150 | 73.1 | 98.1 | 98.1 | 73.1 |
-| wake_phase: q_phase_ready_deg | -95 .. -85 | -90.2 | -90.1 | -90.2 | -90.0 |
-| function_typical / function_corners: t_locked_ns | <= 150 | 26.2 | 34.9 | 39.2 | 37.6 |
-| wake_late_enable: t_locked_ns, ENABLE 15 ns after the edge | <= 150 | 13.4 | 21.5 | 26.6 | 21.8 |
-| wake_vtune_ends: t_locked_ns at VTUNE 0.1 / 1.1 V | <= 150 | 27.9 / 25.8 | 32.8 / 32.3 | 35.4 / 35.0 | 33.2 / 30.3 |
-| quadrature: q_phase_deg (settled) | -94 .. -86 | -90.1 | -90.1 | -90.2 | -90.2 |
-| quadrature_vtune_ends: q_phase_deg at VTUNE 0.1 / 1.1 V | -94 .. -86 | -90.1 / -90.2 | -90.1 / -90.2 | -90.1 / -90.3 | -90.1 / -90.4 |
-| swing_i / swing_q: Vppd at the switch gates | >= 0.6 | 1.19 / 1.19 | 1.16 / 1.16 | 0.90 / 0.90 | 1.16 / 1.16 |
-| active_current: idd_ma | <= 16 (tt) | 9.79 | | | |
-| tuning_low: f_min_ghz (VTUNE 0.1 V); goal <= 2.957 | <= 3.0487 | 2.909 | 2.891 | 2.858 | 2.931 |
-| tuning_high: f_max_ghz (VTUNE 1.1 V); goal >= 3.334 | >= 3.2373 | 3.520 | 3.415 | 3.414 | 3.630 |
+| wake_phase: q_phase_ready_deg | -95 .. -85 | -90.2 | -90.1 | -90.3 | -90.1 |
+| function_typical / function_corners: t_locked_ns | <= 150 | 26.4 | 35.1 | 40.7 | 35.2 |
+| wake_late_enable: t_locked_ns, ENABLE 15 ns after the edge | <= 150 | 13.7 | 21.7 | 28.1 | 20.0 |
+| wake_vtune_ends: t_locked_ns at VTUNE 0.1 / 1.1 V | <= 150 | 28.6 / 25.8 | 33.1 / 32.3 | 36.8 / 35.9 | 33.9 / 29.7 |
+| quadrature: q_phase_deg (settled) | -94 .. -86 | -90.2 | -90.1 | -90.3 | -90.2 |
+| quadrature_vtune_ends: q_phase_deg at VTUNE 0.1 / 1.1 V | -94 .. -86 | -90.1 / -90.2 | -90.0 / -90.2 | -90.1 / -90.3 | -90.1 / -90.3 |
+| swing_i / swing_q: Vppd at the switch gates | >= 0.6 | 1.08 / 1.08 | 1.06 / 1.06 | 0.80 / 0.80 | 1.06 / 1.06 |
+| active_current: idd_ma | <= 16 (tt) | 9.32 | | | |
+| tuning_low: f_min_ghz (VTUNE 0.1 V); goal <= 2.957 | <= 3.0487 | 2.908 | 2.894 | 2.857 | 2.931 |
+| tuning_high: f_max_ghz (VTUNE 1.1 V); goal >= 3.334 | >= 3.2373 | 3.522 | 3.416 | 3.413 | 3.635 |
 | pd_current: idd_ua | <= 2 | 0.029 | 0.0008 | 0.056 | 1.118 |
-| model_agreement: wake_err_pct (**model**) | <= 20 (tt) | 4.13 | | | |
+| model_agreement: wake_err_pct (**model**) | <= 20 (tt) | 4.06 | | | |
 | logic_bench / logic_reset: failures, unknown outputs | 0 / 0 | 0 / 0 | | | |
 | logic_setup_slack / logic_hold_slack: ns, slow and fast corners, 5% derate | >= 0 | 0.224 / 0.099 | | | |
 | logic_routed: violations | 0 | 0 | | | |
-| phase_noise (stretch): dBc/Hz at 1 MHz (**model**, Leeson) | <= -110 | -114.4 | | | |
+| phase_noise (stretch): dBc/Hz at 1 MHz (**model**, Leeson) | <= -110 | -114.5 | | | |
 | wake_time_80 (stretch): t_ready_ns | <= 80 | 73.1 | **98.1** | **98.1** | 73.1 |
 | device_stress: vstress_v (VTUNE 0.6 and 0.1 V) | <= 1.5 | 1.20 | 1.08 | 1.08 | 1.32 |
-| seed_phase: seed_phase_deg | -135 .. -45 | -95.5 | -130.6 | -119.8 | -68.2 |
-| freq_at_lock: freq_err_lock_pct | <= 0.5 | **1.25** | 0.46 | 0.32 | **1.33** |
+| seed_phase: seed_phase_deg | -135 .. -45 | -95.6 | -130.7 | -119.8 | -68.3 |
+| freq_at_lock: freq_err_lock_pct | <= 0.5 | **1.13** | 0.40 | 0.45 | **1.27** |
 | cores_quadrature: cores q_phase_deg, VTUNE 0.1 / 0.5 / 1.1 V | -91 .. -89 | -90.1 / -90.1 / -90.2 | -90.0 / -90.1 / -90.2 | -90.1 / -90.2 / -90.3 | -90.1 / -90.2 / -90.3 |
 | cores_drift: deg, VTUNE 0.1 / 0.5 / 1.1 V | -1 .. 1 | 0.00 / 0.00 / 0.00 | 0.00 / 0.01 / 0.00 | 0.01 / 0.03 / 0.00 | -0.01 / -0.03 / 0.00 |
 | cores_lock_range: MHz, VTUNE 0.1 / 0.5 / 1.1 V | >= 10 | 23.9 / 18.0 / 26.7 | 24.9 / 21.9 / 30.4 | 14.7 / 14.3 / 21.0 | 18.6 / 12.9 / 19.5 |
@@ -104,16 +103,21 @@ varactor-bias network, so their figures are schematic. The tuning goals (3% to s
 hold at every corner.
 
 Mismatch, ten fixed-seed samples at tt: q_phase_deg from -92.3 to -89.1 deg (quadrature_mismatch,
--94 to -86; mean -90.9 deg, sigma 1.0 deg against 1.8 deg on the first drawn core), q_phase_ready_deg from
--92.3 to -89.1 deg (wake_phase_mismatch, -95 to -85) and t_ready_ns 73.07 ns (wake_time_mismatch),
-none outside. `make quad` has not been run on the present core; on the first drawn core it put
-11 of 150 samples outside the quadrature row at tt, listed as quadrature_yield in
-`signoff/pending` with the split by device class (doc/design_review.rst).
+-94 to -86; mean -90.9 deg, sigma 1.0 deg), q_phase_ready_deg from -92.3 to -89.2 deg
+(wake_phase_mismatch, -95 to -85) and t_ready_ns 73.07 to 73.08 ns (wake_time_mismatch), none
+outside. Ten at fast_hot, where the coupling is weakest: q_phase_deg from -93.1 to -88.2 deg
+(quadrature_mismatch_fast_hot; mean -91.1 deg, sigma 1.5 deg) and q_phase_ready_deg from -92.9 to
+-88.0 deg (wake_phase_mismatch_fast_hot), none outside. `make quad`'s runs on the same circuits
+(doc/design_review.rst) put 19 of 20 samples at fast_hot and at ff, 1.32 V, -40 C within -93.5
+to -87.3 deg, and sample 19 outside both rows there (-83.2 and -83.0 deg settled, -82.9 deg at
+READY); ten samples at slow_hot settle at -93.5 to -88.7 deg and 20 at tt at -92.3 to -86.6 deg.
+The target's 50 samples at each of three VTUNE points at tt were not run on these circuits. Both
+are listed as quadrature_yield in `signoff/pending`.
 
 The model puts the CORE_EN-to-TRIP time at 20.4 ns at tt against the transistors' 21.3 ns
-(wake_err_pct 4.13). The detector's blanking sets it: growth from the seed to the threshold and
-the detector's delay take 3.8 ns of it. On a second transistor run whose blanking has ended before
-CORE_EN the growth alone takes 4.3 ns against the model's 3.8 ns (growth_err_pct 11.3, printed,
+(wake_err_pct 4.06). The detector's blanking sets it: growth from the seed to the threshold and
+the detector's delay take 4.1 ns of it. On a second transistor run whose blanking has ended before
+CORE_EN the growth alone takes 4.6 ns against the model's 4.1 ns (growth_err_pct 12.2, printed,
 no row). The model's quadrature sigma (1.2 deg at an 18.4 MHz lock range) takes each core's
 small-signal resonance only and leaves out the tail current's spread through the varactors.
 
@@ -129,19 +133,20 @@ varactor groups and MIMs in one half-cell and its N side on the diagonal, core Q
 of core I. `make layout-report` prints its wiring against the budgets: 97 fF on each tank node
 (budget 120) and 32 to 38 fF on each varactor node (budget 40) are met, while the common-source
 nodes (81 fF), INJ (69 fF) and the tail gates (42 fF) miss their 40 fF, listed as cores_wiring.
-On its own bench at tt, VTUNE 0.6 V, it settles at -90.14 deg (same CI run) and has an 18.0 MHz
+On its own bench at tt, VTUNE 0.6 V, it settles at -90.14 deg (CI run of 70daaf6) and has an 18.0 MHz
 lock range (cores bench run of e51f409); that row
 stays listed while its bench holds the undrawn seed. Every unmet row and every part not built is
 in `signoff/pending` with its reason.
 
-CI (`.ci/run`) took 2456 s of wall time on 8 cores for commit 70daaf6 and 244.3 CPU-minutes of its
-runs: wake 148 (26 runs), cores 56, tune 20, model 16 (with its fault), the planted faults 10, det 7
-and the rest under 3 minutes each (`.ci/run` prints the breakdown). An earlier clean-clone run of
-3d3b66c gave the same values.csv and failed only the drawn core's own row, whose pending entry it
-lacked, and a later clean-clone run of c68dfcb (documents only changed) took 2421 s and 245.7
-CPU-minutes with the same values.csv. All are over the 30 minutes aimed at and over the 200 CPU-minutes that a 2-core machine
-can finish inside CI's two hours, listed as cpu_budget. A wake or cores run on the extracted core
-takes 4 to 7 minutes of one ngspice thread, the tune bench's two runs about 5 minutes.
+CI (`.ci/run`) prints its wall time and the CPU time of its runs. The signoff run of 7ed57b9's
+circuits above took 60 minutes of wall time on 8 cores and about 400 CPU-minutes by the sum of
+its run folders' spans (wake 260 in 36 runs, cores 63, tune 28, model 21, the planted faults 13,
+det 8, the rest under 3 minutes each); other runs shared the cores during its last 12 minutes, so
+the faults' and model's spans are upper bounds. The ten fast_hot samples take about 70 of those
+minutes. The last clean-clone CI run before that change, of c68dfcb, took 2421 s and 245.7
+CPU-minutes. Both are over the 30 minutes aimed at and over the 200 CPU-minutes that a 2-core
+machine can finish inside CI's two hours, listed as cpu_budget. A wake run on the extracted core
+takes about 7 minutes of one ngspice thread when eight run at once.
 
 ![drawn core](doc/qvco_cores_layout.png)
 
@@ -152,8 +157,8 @@ takes 4 to 7 minutes of one ngspice thread, the tune bench's two runs about 5 mi
     make datasheet          # doc/datasheet.md and its plots from build/signoff/qvco (RUNS=, COMMIT=, SCHEMATIC=)
     make check              # the test command: tests, the drawn core, then signoff run on each configuration
 
-Also: `make quad` (50 mismatch samples at tt at VTUNE 0.2, 0.4 and 0.6 V, ten at slow_hot, on the
-extracted core),
+Also: `make quad` (50 mismatch samples at tt at VTUNE 0.2, 0.4 and 0.6 V, ten at slow_hot, 20 at
+fast_hot and 20 at ff, 1.32 V, -40 C, on the extracted core),
 `make seq` (the sequencer's testbench and reset test in Icarus), `make flow` (the sequencer through
 the OpenROAD flow, timed at the slow and fast corners), `make tunecurve` (frequency against VTUNE
 on the extracted core at four corners, for the datasheet, about 32 CPU-minutes),

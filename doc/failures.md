@@ -203,6 +203,49 @@ bench that showed them. They are schematic simulations (ngspice 45, IHP SG13G2 m
   leave on it in power-down), slow_cold and fast_hot still lock within 9.3 ns at -90.0 deg (scratch-copy run
   b3). Kept.
 
+- **Quadrature under mismatch missed the rows at the fast corners.** The locked mismatch rows ran
+  their ten samples at tt only. On the circuits of 27c2255, `signoff sim signoff/qvco.toml wake
+  --corner fast_hot --samples 10` settled at -94.26 to -87.64 deg (sigma 2.0 deg; sample 5 outside
+  -94 to -86 deg), and with `--at temp=-40` (ff, 1.32 V, -40 C) samples 1 to 4 settled at -94.39,
+  -88.98, -95.25 and -89.89 deg, two outside. Cause: the coupling's lock range inside the macro was
+  far below the cores bench's at the fast corners: 8.9 MHz at fast_hot and 6.6 MHz at ff, 1.32 V,
+  -40 C, against 11.4 MHz at slow_hot (the whole macro on the extracted core in the wake bench's
+  conditions, 170 ns, VTUNE 0.6 V, 3 fF more on each of core Q's tank nodes, sin 2d = df/df_L).
+  Two shares. (a) The tail current: on the schematic the lock range follows the tail's
+  second-harmonic current over its DC (about 70 MHz times that ratio at every corner), and at the
+  fast corners the swing is already past the point where the common-source second harmonic stops
+  growing, so more tail current gives less lock range. The cores bench (extracted core, bench
+  reference 45, 50, 55 and 60 uA) gave 16.1, 14.6, 12.5 and 9.8 MHz at ff, 1.32 V, -40 C and 12.0,
+  11.3 and 10.3 MHz at fast_hot (45 to 55 uA), while tt stayed at 17.3 to 18.2 MHz and slow_hot
+  rose with the current (12.3 to 13.7 MHz from 40 to 50 uA); the macro's tails ran at the 60 uA
+  level at ff, 1.32 V, -40 C (1.89 Vppd on the tanks). (b) The four buffers' load on the tanks:
+  replaced by 45 fF a node, as in the cores bench, the macro at ff, 1.32 V, -40 C gave 10.4 MHz.
+  These figures and the three attempts' come from `signoff sim` runs of scratch configurations on
+  copies of the circuits of 27c2255, not kept; each attempt's lock range is measured as above.
+  (1) The coupling path's sizes, on the schematic cores bench with the drawn core's wiring as
+  lumped loads, at fast_hot (10.6 MHz as drawn):
+  common-gate device 80 and 120 um, 11.0 and 10.6 MHz; Cc 4.5 pF, 10.5 MHz; pair fingers 15 um,
+  11.4 MHz (10.5 MHz with the common-gate device at 80 um and the fixed MIM re-centred); 20 um,
+  9.5 to 9.8 MHz; 8, 6 and 4 um, 8.9, 7.6 and 4.7 MHz; pair L 0.2 and 0.3 um, 6.3 and 3.9 MHz;
+  bench reference 40 and 35 uA, 11.3 and 11.1 MHz. None gains more than 8%; none kept.
+  (2) The buffers, in the macro at fast_hot: a 1.6 mA sink left 8.94 MHz; a 24 um follower gave
+  11.5 against 11.4 MHz (with the tail of attempt 3). The buffers still take about 14% (13.3 MHz
+  with them removed); not kept.
+  (3) The tails 15% lower: the bias block's tail reference diode XMT from 2 to 2.35 um (1.18 units)
+  and its wide drive diodes at the same density (48 to 56.4 um). The macro's lock range: 11.4 MHz
+  at fast_hot, 12.65 MHz at ff, 1.32 V, -40 C, 16.4 MHz at tt, 10.9 MHz at slow_hot and 18.6 MHz
+  at slow_cold; 25% lower gave 12.4 and 15.1 MHz at the fast corners but 9.9 MHz at slow_hot, so
+  15% is kept. The tank swing goes to 1.445, 1.43, 1.75, 1.12 and 1.455 Vppd at tt, fast_hot, ff,
+  1.32 V, -40 C, slow_hot and slow_cold, and ten samples at ff, 1.32 V, -40 C settled at -93.50
+  to -88.89 deg (samples 1 to 10 of `make quad` below give the same), within 3.5 deg at READY.
+  Kept. In the signoff run of 7ed57b9 the ten fast_hot
+  samples settle at -93.08 to -88.21 deg (sigma 1.5 deg, against 2.0 before) and are within
+  -92.88 to -88.01 deg at READY; every other row still holds where it held, and the swing at
+  slow_hot falls from 0.90 to 0.80 Vppd (0.62 Vppd at VTUNE 0.1 V). `make quad`'s runs on the same
+  circuits (doc/design_review.rst) put 19 of 20 samples at each fast corner within 4 deg, and
+  sample 19 outside both rows, settled at -83.2 deg at fast_hot and -83.0 deg at ff, 1.32 V,
+  -40 C. Its cause is not found; after these three attempts it stays open as quadrature_yield.
+
 ## Seed (ip/qvco_seed.sp)
 
 - **Falling seed edges and a 116 ps Q delay.** Three inversions in the I path gave a falling edge;
