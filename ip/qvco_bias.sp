@@ -63,16 +63,17 @@ XMP0F GPF GPF SF VDD sg13_lv_pmos w=32u l=0.3u ng=8       ; FAST line diode, 8 u
 XPUG GPF DP VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4       ; FAST line to VDD on the DP edge, with the diodes' source
 *                                                           ; switches (DA): copies and diodes stop together
 
-* ---- tail reference VFT: unit diode over a 1/36 replica of the tail's switch (w=60u/36) ----
+* ---- tail reference VFT: a 1.18-unit diode over a 1/36 replica of the tail's switch (w=60u/36) ----
 XMPT VFT VP SS VDD sg13_lv_pmos w=4u l=0.3u              ; 1 unit copy: 50 uA
 XMT VFT VFT MTS VSS sg13_lv_nmos w=2.35u l=0.5u           ; 1.18 units: the tails run 15% below 36 units, which keeps the fast corners
 *                                                           ; below the swing where the cores' second harmonic falls off
 XRT MTS EN VSS VSS sg13_lv_nmos w=1.67u l=0.13u           ; 1/36 of the tail switch, gate at VDD like CORE_EN
 XPDT VFT ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u          ; power-down pull-down
 
-* ---- tail output NB_TAIL, one line for both cores: R_f into C_f, and during D two 24-unit
-* diodes with 24/36 replica switches at their sources (on = DA) and two 24-unit copies from the
-* FAST line. Both tails hang on this one line, so the drive devices' mismatch reaches both alike ----
+* ---- tail output NB_TAIL, one line for both cores: R_f into C_f, and during D two diodes of
+* 24 fingers at XMT's density with 24/36 replica switches at their sources (on = DA) and two
+* 24-unit copies from the FAST line. Both tails hang on this one line, so the drive devices'
+* mismatch reaches both alike ----
 XRFI VFT NB_TAIL VSS rppd w=0.5u l=95u                    ; R_f ~50 kohm a core, 25 kohm with XRFQ: with C_f, pole ~0.5 MHz on mirror noise
 XRFQ VFT NB_TAIL VSS rppd w=0.5u l=95u
 XCFI VSS NB_TAIL VSS VSS sg13_lv_nmos w=250u l=2u ng=50   ; C_f ~6 pF MOS a core (inverted at ~0.6 V, 5 um fingers: low ESR);

@@ -21,7 +21,7 @@ XMTA INJ TG XS VSS sg13_lv_nmos w=49u l=1u ng=4   ; about 1.65 mA in two halves,
 XMTB INJ TG XS VSS sg13_lv_nmos w=49u l=1u ng=4
 XMSA XS ENS VSS VSS sg13_lv_nmos w=30u l=0.13u ng=6   ; about 10 ohm on, split like the tail
 XMSB XS ENS VSS VSS sg13_lv_nmos w=30u l=0.13u ng=6
-XMK CS NB_TAIL VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4   ; 0.17 mA holds CS near 0.7 V before CORE_EN, too little to start the core
+XMK CS NB_TAIL VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4   ; about 0.19 mA holds CS near 0.7 V before CORE_EN, too little to start the core
 
 * tail gate
 XRB NB_TAIL TG VSS rppd w=2u l=2u   ; about 300 ohm: follows NB_TAIL in under 1 ns

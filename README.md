@@ -29,7 +29,7 @@ at the same corner. The datasheet is `doc/datasheet.md`.
 | block | file | job |
 |---|---|---|
 | qvco_bias | ip/qvco_bias.sp | 50 uA reference into unit diodes; one filtered tail bias line for both cores, held stiff by FAST-gated wide diodes until about 10 ns after the CORE_EN edge; buffer and detector biases; VB_VAR (0.91 to 0.94 V) from a compensated flipped voltage follower with a drive phase for the wake-up charge; all outputs to VSS in power-down |
-| qvco_cores | ip/qvco_cores.sp | one core subcircuit instantiated twice: cross-coupled pair (four devices a side), about 1.65 mA tail at L = 1 um behind a CORE_EN switch, a common-gate device between the pair's common-source node and the tail whose source (INJ) takes the other core's second harmonic through Cc 3 pF, a 0.17 mA keeper on the common-source node, PMOS varactors in three bias groups a side (wells on VDD, taps 0.25 V apart from a 1 kohm rppd string), their nodes tied to the taps until CORE_EN, per-core tuning filter, seed caps on all four tank nodes (the N ones on idle copies of the seed driver) |
+| qvco_cores | ip/qvco_cores.sp | one core subcircuit instantiated twice: cross-coupled pair (four devices a side), about 1.65 mA tail at L = 1 um behind a CORE_EN switch, a common-gate device between the pair's common-source node and the tail whose source (INJ) takes the other core's second harmonic through Cc 3 pF, a 0.19 mA keeper on the common-source node, PMOS varactors in three bias groups a side (wells on VDD, taps 0.25 V apart from a 1 kohm rppd string), their nodes tied to the taps until CORE_EN, per-core tuning filter, seed caps on all four tank nodes (the N ones on idle copies of the seed driver) |
 | tank_inductor | ip/tank_inductor.sp | 1.5 nH with 2.96 ohm (Q 10 at 3.143 GHz): the only ideal L and R |
 | qvco_seed | ip/qvco_seed.sp | seed edges from CORE_EN; SEED_Q an RC delay of kit passives after SEED_I |
 | qvco_buf | ip/qvco_buf.sp | NMOS source follower per phase, 1.2 mA sink, PMOS header for power-down |
@@ -138,15 +138,13 @@ lock range (cores bench run of e51f409); that row
 stays listed while its bench holds the undrawn seed. Every unmet row and every part not built is
 in `signoff/pending` with its reason.
 
-CI (`.ci/run`) prints its wall time and the CPU time of its runs. The signoff run of 7ed57b9's
-circuits above took 60 minutes of wall time on 8 cores and about 400 CPU-minutes by the sum of
-its run folders' spans (wake 260 in 36 runs, cores 63, tune 28, model 21, the planted faults 13,
-det 8, the rest under 3 minutes each); other runs shared the cores during its last 12 minutes, so
-the faults' and model's spans are upper bounds. The ten fast_hot samples take about 70 of those
-minutes. The last clean-clone CI run before that change, of c68dfcb, took 2421 s and 245.7
-CPU-minutes. Both are over the 30 minutes aimed at and over the 200 CPU-minutes that a 2-core
-machine can finish inside CI's two hours, listed as cpu_budget. A wake run on the extracted core
-takes about 7 minutes of one ngspice thread when eight run at once.
+CI (`.ci/run`) on a clean clone of commit 74d82aa, with an empty HOME, took 3776 s of wall time on
+8 cores and 416.2 CPU-minutes of its runs: wake 296 (36 runs, of which the ten fast_hot samples
+take about 70), cores 69, tune 29, model 20 (with its fault), the planted faults 12, det 8 and the
+rest under 3 minutes each (`.ci/run` prints the breakdown). Its values.csv equals that of the
+working-copy run of 7ed57b9 above. This is over the 30 minutes aimed at and over the 200
+CPU-minutes that a 2-core machine can finish inside CI's two hours, listed as cpu_budget. A wake
+run on the extracted core takes about 8 minutes of one ngspice thread when eight run at once.
 
 ![drawn core](doc/qvco_cores_layout.png)
 
