@@ -42,7 +42,8 @@ PINS = [
     ("IP, IN, QP, QN", "out", "LO phases from source followers, common mode 0.39 to 0.68 V, each into "
      "an AC-coupled mixer switching-quad gate"),
     ("TRIP", "out", "0 / VDD logic; high once the Q swing at the buffer outputs exceeds about "
-     "0.44 Vppd, held low for about 35 ns after the bias starts"),
+     "0.44 Vppd, held low until about 35 ns after the detector's bias (NB_DET) rises, which "
+     "lags ENABLE"),
     ("CLK", "in (sequencer)", "40 MHz clock"),
     ("RST_N", "in (sequencer)", "asynchronous reset, active low"),
     ("ENABLE", "in (sequencer)", "synchronous to CLK: it must arrive at most 15 ns after a rising edge"),
@@ -747,11 +748,11 @@ def write_datasheet(args, config: Config, extracted: Run, schematic: Run | None,
                          "the tail gates and the varactor nodes settle"],
         ["first edge", "CORE_EN rises and FAST falls; the tail switches close and the seeds fire, "
                        "the Q seed a quarter period after the I seed"],
-        ["TRIP", "the detector sees the Q swing above its threshold, once its blanking of about "
-                 "35 ns from ENABLE has ended"],
+        ["TRIP", "the detector sees the Q swing above its threshold, once its blanking has "
+                 "ended, about 35 ns after the detector's bias (NB_DET) rises, which lags ENABLE"],
         ["READY", "TRIP through two flops, and at least two edges after CORE_EN"],
-        ["no TRIP", "six edges after CORE_EN, CORE_EN falls for one edge (a reseed); a second "
-                    "time-out raises FAULT"],
+        ["no TRIP", "no TRIP by the sixth edge after CORE_EN: CORE_EN falls at the seventh, "
+                    "for one edge (a reseed); a second such time-out raises FAULT"],
         ["ENABLE falls", "every output falls at once, and the sequencer is back in power-down at "
                          "the next edge"],
     ])

@@ -48,7 +48,7 @@ at the same corner. The datasheet is `doc/datasheet.md`.
 | FAST | in | logic; high from ENABLE to the CORE_EN edge |
 | CORE_EN | in | logic; rises at the first 40 MHz clock edge after ENABLE. ENABLE must arrive at most 15 ns after a rising edge |
 | IP, IN, QP, QN | out | LO phases from source followers, common mode 0.39 to 0.68 V, each into an AC-coupled switching-quad gate |
-| TRIP | out | logic; high when the Q swing at the buffer outputs exceeds about 0.44 Vppd; held low for about 35 ns after the bias starts |
+| TRIP | out | logic; high when the Q swing at the buffer outputs exceeds about 0.44 Vppd; held low until about 35 ns after the detector's bias (NB_DET) rises, which lags ENABLE |
 | CLK | in (qvco_seq) | 40 MHz |
 | RST_N | in (qvco_seq) | asynchronous, active low; released on CLK by the host's reset synchroniser |
 | ENABLE | in (qvco_seq) | from a register on CLK, arriving at most 15 ns after the rising edge |
