@@ -640,6 +640,11 @@ or signoff/qvco.toml.
      - Tails 15% lower (bias reference diode of 1.18 units).
      - quadrature_mismatch_fast_hot (CI, met); ``make quad``: sample 19 misses at both fast
        corners.
+   * - F2
+     - minor
+     - The datasheet gave the two mismatch rows as met, though the fast corners miss them.
+     - Status now: met at tt, missed at the fast corners, open.
+     - test_datasheet.py: the status words; fails without the pending entry.
 
 Review of the common-gate change
 --------------------------------

@@ -32,6 +32,17 @@ REFERENCE = {
     "wake": "not given",
 }
 
+# Rows that the sign-off run's samples meet and that a wider mismatch run misses: where it misses
+# them, and the signoff/pending entry that holds the miss (make quad and its runs, extracted core;
+# doc/design_review.rst)
+MISSED_ELSEWHERE = {
+    "quadrature_mismatch": ("the fast corners", "quadrature_yield"),
+    "wake_phase_mismatch": ("the fast corners", "quadrature_yield"),
+}
+QUAD_ELSEWHERE = ("At fast_hot, at ff, 1.32 V, -40 C and at ff, 1.08 V, 85 C some samples fall "
+                  "outside both rows (up to -83.0 deg settled in `make quad` at commit 7ed57b9), "
+                  "so these rows are open at the fast corners.")
+
 PINS = [
     ("VDD, VSS", "supply", "1.08 to 1.32 V, -40 to 85 C"),
     ("IREF", "in", "50 uA into the pin (about 0.6 V), from the bench reference; off in power-down"),
@@ -232,6 +243,13 @@ def pending_rows(config: Config) -> dict[str, dict]:
     return found
 
 
+def pending_keys() -> set[str]:
+    path = ROOT / "signoff" / "pending"
+    if not path.is_file():
+        raise DatasheetError(f"{path} not found")
+    return {line.split()[0] for line in path.read_text().splitlines() if line.strip()}
+
+
 def netlist_of(run: Run, bench: str, where: str) -> str | None:
     """extracted, schematic, or None when the run's folder is not there."""
     folder = run.run_dir(bench, where)
@@ -369,6 +387,14 @@ def summarise(row: Row, run: Run | None, config: Config) -> Summary:
     measured = sorted({p.corner for p in points}, key=list(config.corners).index)
     if set(measured) < set(wanted):
         status += f", at {', '.join(measured)} only"
+    if row.name in MISSED_ELSEWHERE and run.column == "extracted":
+        where, key = MISSED_ELSEWHERE[row.name]
+        if key not in pending_keys():
+            raise DatasheetError(f"row {row.name}: its miss at {where} names {key}, "
+                                 "which signoff/pending does not hold")
+        if status == "met":
+            status += f" at {', '.join(measured)}"
+        status += f"; missed at {where}, open ({key})"
 
     kinds = {netlist_of(part, row.bench, p.where) for part in parts_of(run) for p in points}
     kinds.discard(None)
@@ -885,7 +911,7 @@ def write_datasheet(args, config: Config, extracted: Run, schematic: Run | None,
                   f"Phase of Q against I for each fixed-seed mismatch sample at the corner that "
                   f"the legend names (rows "
                   f"{', '.join(quad_rows)}; extracted; {run_words(extracted, *quad_rows)}). The dotted lines "
-                  "are the rows' limits.", ""]
+                  "are the rows' limits. " + QUAD_ELSEWHERE, ""]
     else:
         lines += ["The mismatch run is not in these runs.", ""]
     lines += ["### Power-down current", ""]

@@ -112,6 +112,17 @@ def test_mismatch_typical_is_the_mean(tmp_path):
     s = datasheet.summarise(row("quadrature_mismatch"), run, cfg)
     assert s.typical == "-89.75 (mean)"
     assert (s.least, s.greatest) == ("-92", "-87.5")
+    print("status:", s.status)
+    assert s.status == "met at tt; missed at the fast corners, open (quadrature_yield)"
+
+
+def test_miss_elsewhere_needs_its_pending_entry(tmp_path, monkeypatch):
+    cfg = config()
+    run = datasheet.load_run(make_run(tmp_path / "r", VALUES, wave=False), "1234567", "extracted", cfg)
+    monkeypatch.setattr(datasheet, "MISSED_ELSEWHERE",
+                        {"quadrature_mismatch": ("the fast corners", "no_such_entry")})
+    with pytest.raises(datasheet.DatasheetError, match="no_such_entry"):
+        datasheet.summarise(row("quadrature_mismatch"), run, cfg)
 
 
 def test_whole_page(tmp_path):

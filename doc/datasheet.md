@@ -80,11 +80,11 @@ Min and max are taken over every corner, condition and sample that a row holds, 
 | `wake_time`: enable to ready (transistors, extracted core) | every corner | <= 150 ns |  |  |  | not run | 73.07 | 73.07 | 98.07 | met |
 | `wake_time_mismatch`: enable to ready over the mismatch run | 10 mismatch samples at tt | <= 150 ns |  |  |  | not run | 73.07 | 73.07 (mean) | 73.08 | met |
 | `wake_phase`: phase of Q against I at ready: I leads Q, quadrature error under 5 degrees | every corner | -95 to -85 deg |  |  |  | not run | -90.28 | -90.16 | -90.1 | met |
-| `wake_phase_mismatch`: phase of Q against I at ready over the mismatch run | 10 mismatch samples at tt | -95 to -85 deg |  |  |  | not run | -92.31 | -90.85 (mean) | -89.16 | met |
+| `wake_phase_mismatch`: phase of Q against I at ready over the mismatch run | 10 mismatch samples at tt | -95 to -85 deg |  |  |  | not run | -92.31 | -90.85 (mean) | -89.16 | met at tt; missed at the fast corners, open (quadrature_yield) |
 | `tuning_low`: lowest frequency over control voltages 0.1 to 1.1 V: reaches 3.143 GHz - 3% | every corner | <= 3.049 GHz |  |  |  | not run | 2.857 | 2.908 | 2.931 | met |
 | `tuning_high`: highest frequency over control voltages 0.1 to 1.1 V: reaches 3.143 GHz + 3% | every corner | >= 3.237 GHz |  |  |  | not run | 3.413 | 3.522 | 3.635 | met |
 | `quadrature`: untrimmed phase of Q against I at the buffer outputs, settled | every corner | -94 to -86 deg |  |  |  | not run | -90.27 | -90.16 | -90.14 | met |
-| `quadrature_mismatch`: untrimmed phase of Q against I, settled, over the mismatch run | 10 mismatch samples at tt | -94 to -86 deg |  |  |  | not run | -92.31 | -90.85 (mean) | -89.15 | met |
+| `quadrature_mismatch`: untrimmed phase of Q against I, settled, over the mismatch run | 10 mismatch samples at tt | -94 to -86 deg |  |  |  | not run | -92.31 | -90.85 (mean) | -89.15 | met at tt; missed at the fast corners, open (quadrature_yield) |
 | `swing_i`: I differential swing into the mixer gate load | every corner | >= 0.6 Vppd |  |  |  | not run | 0.803 | 1.078 | 1.078 | met |
 | `swing_q`: Q differential swing into the mixer gate load | every corner | >= 0.6 Vppd |  |  |  | not run | 0.8033 | 1.078 | 1.078 | met |
 | `active_current`: supply current once ready (transistors) | tt | <= 16 mA |  |  |  | not run | 9.319 | 9.319 | 9.319 | met |
@@ -157,7 +157,7 @@ Both ends are also read over ten cycles while VTUNE is held:
 
 ![quadrature over mismatch](datasheet_quadrature.png)
 
-Phase of Q against I for each fixed-seed mismatch sample at the corner that the legend names (rows wake_phase_mismatch, quadrature_mismatch, quadrature_mismatch_fast_hot, wake_phase_mismatch_fast_hot; extracted; `signoff run signoff/qvco.toml` at commit 7ed57b9). The dotted lines are the rows' limits.
+Phase of Q against I for each fixed-seed mismatch sample at the corner that the legend names (rows wake_phase_mismatch, quadrature_mismatch, quadrature_mismatch_fast_hot, wake_phase_mismatch_fast_hot; extracted; `signoff run signoff/qvco.toml` at commit 7ed57b9). The dotted lines are the rows' limits. At fast_hot, at ff, 1.32 V, -40 C and at ff, 1.08 V, 85 C some samples fall outside both rows (up to -83.0 deg settled in `make quad` at commit 7ed57b9), so these rows are open at the fast corners.
 
 ### Power-down current
 
